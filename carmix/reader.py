@@ -1,0 +1,252 @@
+"""Figures of the channel, bandwidth and noise decks, read from their wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+CLOCK_HZ = 1.732e9
+LO_HZ = CLOCK_HZ / 4
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0
+
+# averaging window, in whole LO periods at the end of a run
+WINDOW_PERIODS = 16
+
+CHANNEL_RUNS = ("none", "h1_0", "h1_90", "h3_0", "h3_90", "h5_0", "h5_90")
+BANDWIDTH_OFFSETS_HZ = (2.5e6, 5e6)
+
+
+class ReadError(Exception):
+    pass
+
+
+def load(path, columns, least=2):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if not header or any(name not in header for name in columns):
+        raise ReadError(f"{path}: the header {' '.join(header)!r} lacks {', '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(header):
+            raise ReadError(f"{path}:{number}: {len(values)} values under {len(header)} names")
+        rows.append(values)
+    if len(rows) < least:
+        raise ReadError(f"{path}: fewer than {least} rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise ReadError(f"{path}: a value is not finite")
+    return {name: table[:, header.index(name)] for name in columns}
+
+
+def window(time, periods=WINDOW_PERIODS, frequency=LO_HZ):
+    """Start and end of the last whole periods of a run."""
+    end = time[-1]
+    start = end - periods / frequency
+    if start < time[0] or numpy.any(numpy.diff(time) <= 0):
+        raise ReadError(f"the run is shorter than {periods} periods, or its time does not rise")
+    return start, end
+
+
+def _clipped(time, values, start, end):
+    """Samples inside [start, end], with the edges interpolated."""
+    inside = (time > start) & (time < end)
+    times = numpy.concatenate(([start], time[inside], [end]))
+    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return times, samples
+
+
+def average(time, values, start, end):
+    times, samples = _clipped(time, values, start, end)
+    return numpy.trapezoid(samples, times) / (end - start)
+
+
+def phasor(time, values, frequency, start, end):
+    """Complex amplitude of the component at frequency; the window must hold whole periods of it."""
+    times, samples = _clipped(time, values, start, end)
+    return 2 * numpy.trapezoid(samples * numpy.exp(-2j * math.pi * frequency * times), times) / (end - start)
+
+
+def worst(values, lowest=True):
+    """The worse of the paths' figures: the lowest for gain and rejection."""
+    values = list(values)
+    if not values or any(not math.isfinite(value) for value in values):
+        raise ReadError(f"no finite figure among {values}")
+    return min(values) if lowest else max(values)
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise ReadError(f"a ratio of {ratio} has no decibel value")
+    return 20 * math.log10(ratio)
+
+
+def settled(folder, stem, runs):
+    """Per run: settled I and Q outputs less the no-tone run, and the input tone's amplitude."""
+    base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq"))
+    start, end = window(base["time"])
+    offset_i = average(base["time"], base["vi"], start, end)
+    offset_q = average(base["time"], base["vq"], start, end)
+    found = {}
+    for run in runs:
+        harmonic = int(run.split("_")[0][1:])
+        table = load(Path(folder) / f"{stem}_{run}.txt", ("time", "vi", "vq", "vin"))
+        start, end = window(table["time"])
+        if abs(end - base["time"][-1]) > 1e-12:
+            raise ReadError(f"{stem}_{run} ends at {end:.4g} s and the no-tone run at {base['time'][-1]:.4g} s")
+        amplitude = abs(phasor(table["time"], table["vin"], harmonic * LO_HZ, start, end))
+        if amplitude <= 0:
+            raise ReadError(f"{stem}_{run}: no input tone")
+        found[run] = (average(table["time"], table["vi"], start, end) - offset_i,
+                      average(table["time"], table["vq"], start, end) - offset_q, amplitude)
+    return found
+
+
+def path_gains(found, harmonic):
+    """I and Q conversion gain at a harmonic, each the root-sum-square of its 0 and 90 degree responses."""
+    first, second = found[f"{harmonic}_0"], found[f"{harmonic}_90"]
+    amplitude = (first[2] + second[2]) / 2
+    return (math.hypot(first[0], second[0]) / amplitude, math.hypot(first[1], second[1]) / amplitude)
+
+
+def check_sense(found):
+    """Refuse an LO response whose I/Q rotation has the wrong sense.
+
+    The Q quads switch a quarter LO period after the I quads, so advancing the tone by 90 degrees turns (I, Q) by
+    -90 degrees. Swapped I and Q outputs turn it by +90.
+    """
+    zero, quarter = complex(*found["h1_0"][:2]), complex(*found["h1_90"][:2])
+    if zero == 0 or quarter == 0:
+        raise ReadError("no output at the LO")
+    turn = math.degrees(numpy.angle(quarter / zero))
+    if not -135 < turn < -45:
+        raise ReadError(f"the outputs turn by {turn:.0f} degrees for a 90 degree step of the LO tone, not by -90: I and Q swapped or an LO phase misplaced")
+    return turn
+
+
+def channel(folder):
+    found = settled(folder, "channel", CHANNEL_RUNS[1:])
+    check_sense(found)
+    gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
+    wide = [db(gain) for gain in gains["h1"]]
+    figures = {
+        "cg_wide_db": worst(wide),
+        "cg_wide_i_db": wide[0],
+        "cg_wide_q_db": wide[1],
+        "hr3_db": worst(db(main / third) for main, third in zip(gains["h1"], gains["h3"])),
+        "hr5_db": worst(db(main / fifth) for main, fifth in zip(gains["h1"], gains["h5"])),
+    }
+    ratio = transimpedance_ratio(folder)
+    figures["cg_narrow_db"] = worst(gain + db(each) for gain, each in zip(wide, ratio))
+    supply = load(Path(folder) / "channel_none.txt", ("time", "psup"))
+    start, end = window(supply["time"])
+    figures["power_mw"] = 1e3 * average(supply["time"], supply["psup"], start, end)
+    return figures
+
+
+def transimpedance_ratio(folder):
+    """Narrow over wide transimpedance of each path, from the parked .ac runs."""
+    wide = load(Path(folder) / "channel_zt_0.txt", ("frequency", "zi", "zq"), least=1)
+    narrow = load(Path(folder) / "channel_zt_1.txt", ("frequency", "zi", "zq"), least=1)
+    if not numpy.allclose(wide["frequency"], narrow["frequency"]):
+        raise ReadError("the wide and narrow .ac runs differ in frequency")
+    return [float(narrow[key][0] / wide[key][0]) for key in ("zi", "zq")]
+
+
+def offset_gain(folder, run, offset):
+    """Each path's amplitude at a baseband offset per volt of input, over the last whole offset periods."""
+    table = load(Path(folder) / f"bandwidth_{run}.txt", ("time", "vi", "vq", "vin"))
+    periods = int(math.floor((table["time"][-1] - table["time"][0]) * offset))
+    if periods < 1:
+        raise ReadError(f"bandwidth_{run} holds less than one period of its {offset / 1e6:g} MHz offset")
+    start, end = window(table["time"], periods, offset)
+    tone_start, tone_end = window(table["time"], WINDOW_PERIODS, LO_HZ + offset)
+    amplitude = abs(phasor(table["time"], table["vin"], LO_HZ + offset, tone_start, tone_end))
+    return [abs(phasor(table["time"], table[key], offset, start, end)) / amplitude for key in ("vi", "vq")]
+
+
+def corner_frequency(points):
+    """The -3 dB frequency from (frequency, dB) points that start at (0, 0).
+
+    Between points the excess 10^(-dB/10) - 1 is interpolated linearly in frequency squared, which is exact for one
+    pole. Past the last point a one-pole fit through it is taken.
+    """
+    excess = [(frequency ** 2, 10 ** (-level / 10) - 1) for frequency, level in points]
+    for (low, low_excess), (high, high_excess) in zip(excess, excess[1:]):
+        if low_excess < 1 <= high_excess:
+            return math.sqrt(low + (high - low) * (1 - low_excess) / (high_excess - low_excess))
+    square, last = excess[-1]
+    if not 0 < last < 1:
+        raise ReadError(f"no -3 dB point can be read from {points}")
+    return math.sqrt(square / last)
+
+
+def bandwidth(folder):
+    found = settled(folder, "bandwidth", ("h1_0", "h1_90"))
+    check_sense(found)
+    settled_gain = path_gains(found, "h1")
+    curves = [[(0.0, 0.0)], [(0.0, 0.0)]]
+    for index, offset in enumerate(BANDWIDTH_OFFSETS_HZ, start=1):
+        for path, gain in enumerate(offset_gain(folder, f"off{index}", offset)):
+            curves[path].append((offset, db(gain / settled_gain[path])))
+    corners = [corner_frequency(curve) / 1e6 for curve in curves]
+    return {"bw_wide_mhz": worst(corners), "bw_wide_i_mhz": corners[0], "bw_wide_q_mhz": corners[1]}
+
+
+def noise(folder, temperature):
+    """Double-sideband noise figure estimate from parked .noise runs and the settled transient gain.
+
+    The RF stage's noise factor is read at the LO frequency, input-referred to the 50 ohm source at the
+    simulation temperature. The baseband output noise is referred back through the transient conversion gain,
+    and the source noise reaches baseband from both sidebands.
+    """
+    found = settled(folder, "noise", ("h1_0", "h1_90"))
+    check_sense(found)
+    gain = worst(path_gains(found, "h1"))
+    radio = load(Path(folder) / "noise_rf.txt", ("frequency", "inoise"), least=1)
+    base = load(Path(folder) / "noise_bb.txt", ("frequency", "onoise"), least=1)
+    source = 4 * BOLTZMANN * (temperature + 273.15) * SOURCE_OHM
+    radio_factor = radio["inoise"][0] ** 2 / source
+    baseband_factor = base["onoise"][0] ** 2 / (2 * gain ** 2 * source)
+    return {"nf_dsb_db": 10 * math.log10(radio_factor + baseband_factor),
+            "nf_rf_db": 10 * math.log10(radio_factor)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m carmix.reader")
+    parser.add_argument("bench", choices=("channel", "bandwidth", "noise"))
+    parser.add_argument("folder")
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
+                        help="simulation temperature in C, for the noise bench")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.bench == "noise":
+            if arguments.temp is None:
+                raise ReadError("the noise figure needs --temp or SIGNOFF_TEMP")
+            figures = noise(arguments.folder, float(arguments.temp))
+        else:
+            figures = {"channel": channel, "bandwidth": bandwidth}[arguments.bench](arguments.folder)
+    except ReadError as error:
+        print(f"carmix.reader: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from carmix import reader
+from cases import synthetic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def figures(tmp_path, **options):
+    synthetic.channel_folder(tmp_path, **options)
+    return reader.channel(tmp_path)
+
+
+def test_known_gain_is_recovered(tmp_path):
+    found = figures(tmp_path, gain_i=20.0, gain_q=20.0)
+    assert found["cg_wide_db"] == pytest.approx(20 * math.log10(20), abs=0.05)
+    assert found["hr3_db"] == pytest.approx(20 * math.log10(20 / 0.2), abs=0.1)
+    assert found["hr5_db"] == pytest.approx(20 * math.log10(20 / 0.1), abs=0.1)
+    assert found["power_mw"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_narrow_gain_adds_the_transimpedance_ratio(tmp_path):
+    found = figures(tmp_path, ratio=(4.0, 3.0))
+    assert found["cg_narrow_db"] == pytest.approx(found["cg_wide_db"] + 20 * math.log10(3.0), abs=0.05)
+
+
+@pytest.mark.parametrize("gains", [(20.0, 14.0), (14.0, 20.0)])
+def test_worse_path_is_taken_in_either_order(tmp_path, gains):
+    found = figures(tmp_path, gain_i=gains[0], gain_q=gains[1])
+    assert found["cg_wide_db"] == pytest.approx(20 * math.log10(14.0), abs=0.05)
+
+
+@pytest.mark.parametrize("residues", [(0.2, 0.5), (0.5, 0.2)])
+def test_worse_rejection_is_taken_in_either_order(tmp_path, residues):
+    found = figures(tmp_path, hr3=residues)
+    assert found["hr3_db"] == pytest.approx(20 * math.log10(20 / 0.5), abs=0.1)
+
+
+def test_worst_takes_the_lower_in_both_orders():
+    assert reader.worst([31.0, 29.0]) == 29.0
+    assert reader.worst([29.0, 31.0]) == 29.0
+    assert reader.worst([2.0, 3.0], lowest=False) == 3.0
+    assert reader.worst([3.0, 2.0], lowest=False) == 3.0
+
+
+def test_halved_amplitude_reads_6_db_lower(tmp_path):
+    (tmp_path / "full").mkdir()
+    (tmp_path / "half").mkdir()
+    full = figures(tmp_path / "full", gain_i=20.0, gain_q=20.0)
+    half = figures(tmp_path / "half", gain_i=10.0, gain_q=10.0)
+    assert full["cg_wide_db"] - half["cg_wide_db"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_swapped_i_and_q_fail(tmp_path):
+    with pytest.raises(reader.ReadError, match="swapped"):
+        figures(tmp_path, sense=+1)
+
+
+@pytest.mark.parametrize("sense3", [1, -1])
+def test_third_harmonic_residue_reads_in_either_sense(tmp_path, sense3):
+    found = figures(tmp_path, sense3=sense3)
+    assert found["hr3_db"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_missing_file_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    (tmp_path / "channel_h5_90.txt").unlink()
+    with pytest.raises(reader.ReadError, match="channel_h5_90.txt: no such file"):
+        reader.channel(tmp_path)
+
+
+def test_garbled_file_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    shutil.copy(CASES / "garbled_run.txt", tmp_path / "channel_h1_0.txt")
+    with pytest.raises(reader.ReadError, match="not a row of numbers"):
+        reader.channel(tmp_path)
+
+
+def test_short_run_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    synthetic.channel_run(tmp_path / "channel_h1_90.txt", 1, 90, stop=20e-9)
+    with pytest.raises(reader.ReadError):
+        reader.channel(tmp_path)
+
+
+def test_command_exits_non_zero_on_a_missing_folder(tmp_path, capsys):
+    assert reader.main(["channel", str(tmp_path / "absent")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    synthetic.channel_folder(tmp_path)
+    assert reader.main(["channel", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert any(line.startswith("cg_wide_db = 26.0") for line in lines)
+
+
+@pytest.mark.parametrize("corner", [4e6, 2e6])
+def test_bandwidth_reads_a_one_pole_corner(tmp_path, corner):
+    synthetic.bandwidth_folder(tmp_path, corner_hz=(corner, corner))
+    found = reader.bandwidth(tmp_path)
+    assert found["bw_wide_mhz"] == pytest.approx(corner / 1e6, rel=0.05)
+
+
+@pytest.mark.parametrize("corners", [(4e6, 8e6), (8e6, 4e6)])
+def test_bandwidth_takes_the_narrower_path(tmp_path, corners):
+    synthetic.bandwidth_folder(tmp_path, corner_hz=corners)
+    assert reader.bandwidth(tmp_path)["bw_wide_mhz"] == pytest.approx(4.0, rel=0.05)
+
+
+def test_corner_frequency_interpolates_and_refuses_a_flat_curve():
+    assert reader.corner_frequency([(0, 0), (2.5, -10 * math.log10(1.25)), (5, -10 * math.log10(2))]) == pytest.approx(5.0)
+    assert reader.corner_frequency([(0, 0), (2.5, -10 * math.log10(2)), (5, -10)]) == pytest.approx(2.5)
+    with pytest.raises(reader.ReadError):
+        reader.corner_frequency([(0, 0), (2.5, 0.5), (5, 0.2)])
+
+
+def write_noise(folder, inoise, onoise):
+    (folder / "noise_rf.txt").write_text(f"frequency inoise\n4.33e8 {inoise:.6e}\n")
+    (folder / "noise_bb.txt").write_text(f"frequency onoise\n1e6 {onoise:.6e}\n")
+
+
+def test_noise_figure_of_a_noiseless_channel_is_the_source_alone(tmp_path):
+    synthetic.channel_folder(tmp_path, stem="noise")
+    source = math.sqrt(4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM)
+    write_noise(tmp_path, source, 0.0)
+    assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_noise_figure_adds_the_baseband_share(tmp_path):
+    synthetic.channel_folder(tmp_path, stem="noise", gain_i=20.0, gain_q=10.0)
+    source = 4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM
+    # baseband noise equal to the source's share through the lower gain doubles the noise factor
+    write_noise(tmp_path, math.sqrt(source), math.sqrt(2 * 10.0 ** 2 * source))
+    assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=0.02)
+
+
+def test_noise_needs_a_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert reader.main(["noise", str(tmp_path)]) == 1
