@@ -21,7 +21,61 @@ bias (constant gm) -- vddgm (3.1 mA), TIA and phase generator references, vcm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (every block as transistors, estimated wire loads, junction areas
+on every device) and was made by one run of `bash .ci/run` on a fresh clone of commit b5d5924, which ran
+`signoff run signoff/carmix.toml` at the three corners of the locked limits, five fixed-seed mismatch samples where
+a row asks for them. Nothing here comes from an extracted layout or from the model, because neither exists yet.
+The worst value over the corners and samples is given.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, wide-range conversion gain | at least 18 dB | 25.5 dB | tt | met |
+| function, wide-range conversion gain | at least 18 dB | 25.1 dB | slow_cold | met |
+| conversion_gain_narrow | at least 30 dB | 37.1 dB | slow_cold | met |
+| bandwidth_wide | at least 2.5 MHz | 3.23 MHz | slow_cold | met |
+| hr3 | at least 30 dB | 44.3 dB | tt | met |
+| hr3_mismatch | at least 30 dB | 36.1 dB | tt, sample 1 of 5 | met |
+| hr5 | at least 30 dB | 37.7 dB | fast_hot | met |
+| hr5_mismatch | at least 30 dB | 33.0 dB | tt, sample 1 of 5 | met |
+| supply_rejection, both ranges | at least 40 dB | 53.6 dB | slow_cold, narrow, sample 5 | met |
+| phase_margin_dm, both ranges | at least 55 deg | 88.7 deg | slow_cold, narrow | met |
+| phase_margin_cm, both ranges | at least 55 deg | 77.5 deg | tt, wide | met |
+| bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.7 uA | slow_cold | met |
+| power | at most 20 mW | 16.5 mW | tt | met |
+| model_agreement | at most 1 dB | none | | pending: the model is not built |
+| hr3_typical_stretch | at least 40 dB | 44.3 dB | tt | met (stretch) |
+| noise_figure_stretch, estimate from .noise | at most 8 dB | 19.2 dB | fast_hot (11.8 dB at tt) | missed (stretch) |
+
+The rejection rows are specified on the extracted core. The core is not drawn yet, so these are schematic
+figures and the extracted runs stand in `signoff/pending`.
+
+The project's own rows hold the block benches and the start-up cases.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| gm_unit_transconductance | at least 0.8 mS | 0.876 mS | slow_cold |
+| gm_input_division | at least 0.85 | 0.878 | fast_hot |
+| gm_source_headroom | at least 0.25 V | 0.41 V | slow_cold |
+| bias_startup_nominal, bias_preset_nominal | at least 10 uA | 14.7 uA | slow_cold |
+| tia_startup_cm, after a supply ramp | at most 50 mV | 31.6 mV | fast_hot |
+| tia_preset_cm, from outputs and inputs at vdd | at most 50 mV | 31.6 mV | fast_hot |
+| lo_phase_error | at most 1 deg | 0.0014 deg | slow_cold |
+| lo_duty_low, lo_duty_high | 49 to 51 % | 50.04 to 50.13 % | fast_hot, slow_cold |
+| lo_swing | at least 1.36 V | 1.70 V | slow_cold |
+| phase_gen_current | at most 3.5 mA | 3.37 mA | tt |
+| tia_rail_recovery | 0.55 to 0.65 V | 0.584 to 0.617 V | fast_hot, slow_cold |
+| tia_current | at most 1.4 mA | 1.21 mA | tt |
+
+Supply current at tt divides as 3.14 mA for the transconductors (gm_unit deck), 3.37 mA for the phase generator
+with its drivers' switching (phase_gen deck), 2 x 1.21 mA for the TIAs (tia deck) and about 0.13 mA for the bias,
+the last from a scratch operating point that no committed bench prints. These add to 9.1 mA, or 16.3 mW, against
+the 16.5 mW that the channel deck reads. At fast_hot the channel draws 25.4 mW, mostly because the constant-gm
+reference, and with it the transconductor current, rises by about half. Power is specified at typical only.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise deck adds the RF stage's noise factor from a parked `.noise` at the LO frequency to the
+baseband output noise at 1 MHz referred back through the settled transient gain. The parked RF figure also
+counts the TIA's own output noise that reaches the quad side at the LO frequency, so it is pessimistic.
 
 ## Ports
 
@@ -73,7 +127,23 @@ open items and then `signoff run signoff/carmix.toml`, which leaves `spec/table.
 
 ## Simulation cost
 
-SIM_COST
+Measured in the same CI run on 8 cores, with eight ngspice runs side by side:
+
+| Bench | One run | Runs in CI |
+|---|---|---|
+| channel, seven 200 ns transients and two parked .ac | 15 to 19 minutes (1151 s at tt) | 3 corners and 5 samples |
+| bandwidth, five transients up to 720 ns | 23 to 24 minutes | 3 corners |
+| startup, two transients per ramp | 1.5 to 2.5 minutes (1 us ramp), 4.5 to 7.5 minutes (100 us ramp) | 3 corners, 2 ramps |
+| noise, three transients and two parked .noise | 6 to 7 minutes | 3 corners |
+| supply, stability and the block benches | seconds each | 30, 6 and 9 runs |
+
+The spec group took 1994 s and the whole `.ci/run` about 35 minutes. A channel point costs more than the
+13 minutes of the budget, because the phase generator holds the mean timestep near 6.6 ps and its 136 devices cost
+about three times the budgeted CPU per device and timepoint. Nothing was cut: the transients keep 200 ns so that
+the slowest corner settles to within about 1 % of gain, and the sign-off tolerance is ngspice's default, since a
+`reltol` of 1e-4 cost 35 % more time on a 60 ns channel transient. The rejection figures were not compared
+between the two tolerances. The run adds up to about 270 CPU minutes, so on a 2-core machine it would take over
+two hours, past the 120-minute CI limit.
 
 ## Layout of the repository
 
