@@ -22,7 +22,7 @@ and the run that covers it. No limit was eased.
      - DC-coupled CML clock input. A static clock parks the ring, ``.nodeset`` picks the state and ``.ic`` fixes
        the start of every transient.
      - The supply, stability and noise decks and the parked ``.ac`` of the channel deck stop with an error unless
-       lo0 to lo3 are above 0.9 vdd and lo4 to lo7 below 0.1 vdd.
+       four adjacent LO lines are above 0.9 vdd and the other four below 0.1 vdd, at every corner and sample.
    * - 2
      - A parked ``.ac`` from the RF port measures the coupling high-pass, because Cc blocks baseband.
      - high
