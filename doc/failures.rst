@@ -68,8 +68,8 @@ Phase generator
 Rejection lost in an early phase generator
    The first phase generator that ran in the whole channel gave 23.6 dB of HR3 and 29.7 dB of HR5 at tt in a
    scratch run of the channel deck, against 45.5 dB and 50.3 dB in a scratch copy of the deck that drove the quads
-   from ideal LO pulses, and 2 dB less gain. The converter's slow mirror
-   edge left the LO duty at 44 to 47 %, moving 3 % across corners. Weak cross-coupled inverters between the
+   from ideal LO pulses, and 2 dB less gain. The converter's slow mirror edge left the LO duty at 44 to 47 %,
+   moving 3 % across corners. Weak cross-coupled inverters between the
    first stages of complementary drivers and a high-threshold first inverter hold the duty at 50.0 to 50.1 %,
    and the channel deck then reads 44.3 dB of HR3 at tt in the CI run of commit b5d5924.
 

@@ -139,9 +139,11 @@ Measured in the same CI run on 8 cores, with eight ngspice runs side by side:
 
 The spec group took 1994 s and the whole `.ci/run` about 35 minutes. A channel point costs more than the
 13 minutes of the budget, because the phase generator holds the mean timestep near 6.6 ps and its 136 devices cost
-about three times the budgeted CPU per device and timepoint. Nothing was cut: the transients keep 200 ns so that
-the slowest corner settles to within about 1 % of gain, and the sign-off tolerance is ngspice's default, since a
-`reltol` of 1e-4 cost 35 % more time on a 60 ns channel transient. The rejection figures were not compared
+about three times the budgeted CPU per device and timepoint. Nothing was cut. The transients keep 200 ns, and
+even so at slow_cold (3.23 MHz, a 49 ns time constant) the averaging window starts 3.3 time constants after the
+tone, so the wide gain there may read up to about 0.3 dB low. Every harmonic settles through the same baseband
+pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default, since
+a `reltol` of 1e-4 cost 35 % more time on a 60 ns channel transient. The rejection figures were not compared
 between the two tolerances. The run adds up to about 270 CPU minutes, so on a 2-core machine it would take over
 two hours, past the 120-minute CI limit.
 
