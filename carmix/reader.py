@@ -1,4 +1,4 @@
-"""Figures of the channel, bandwidth and noise decks, read from their wrdata files."""
+"""Figures of the channel, bandwidth, noise and phase generator decks, read from their wrdata files."""
 
 import argparse
 import math
@@ -226,9 +226,128 @@ def noise(folder, temperature):
             "nf_rf_db": 10 * math.log10(radio_factor)}
 
 
+LINES = 8
+PHASE_PERIODS = 8
+PHASE_READ_FROM = 64e-9
+CLOCK_SIGNS = ("pos", "neg")
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    above = values > level
+    index = numpy.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _first_after(times, start):
+    later = times[times >= start]
+    if not len(later):
+        raise ReadError(f"no edge after {start * 1e9:.3f} ns")
+    return later[0]
+
+
+def line_edges(table, line, starts, period, half, low, high):
+    """Rise, fall and 10-90 % edge times of one LO line in each period that starts at a rise of lo0.
+
+    The rise taken is the first one at or after the period's start less a sixteenth of a period, which is where
+    an LO line k rises k eighths of a period after lo0.
+    """
+    time, values = table["time"], table[f"line{line}"]
+    rises = crossings(time, values, half, True)
+    falls = crossings(time, values, half, False)
+    rise_low = crossings(time, values, low, True)
+    rise_high = crossings(time, values, high, True)
+    fall_high = crossings(time, values, high, False)
+    fall_low = crossings(time, values, low, False)
+    found = []
+    for start in starts:
+        rise = _first_after(rises, start + (line / LINES - 1 / 16) * period)
+        fall = _first_after(falls, rise)
+        rise_start = rise_low[rise_low <= rise][-1] if numpy.any(rise_low <= rise) else numpy.nan
+        fall_start = fall_high[fall_high <= fall][-1] if numpy.any(fall_high <= fall) else numpy.nan
+        found.append((rise, fall, _first_after(rise_high, rise) - rise_start, _first_after(fall_low, fall) - fall_start))
+    return numpy.array(found)
+
+
+def phases(path):
+    """Edge timing of the eight LO lines over whole LO periods read from PHASE_READ_FROM.
+
+    Each quad k switches on lo_k against lo_k+4, so its phase is the mean of the centres of their high pulses,
+    the second taken half a period early. Quad errors are against k eighths of a period after quad 0's ideal
+    place. The odd-against-even shift is the mean error of quads 1 and 3 less that of quads 0 and 2, and the
+    random skew is the spread of the four quad errors left after the mean and that shift are removed.
+    """
+    names = ["time", "supply", "isup"] + [f"line{line}" for line in range(LINES)]
+    table = load(path, names)
+    supply = float(numpy.mean(table["supply"]))
+    half, low, high = supply / 2, 0.1 * supply, 0.9 * supply
+    reference = crossings(table["time"], table["line0"], half, True)
+    reference = reference[reference >= PHASE_READ_FROM]
+    if len(reference) < PHASE_PERIODS + 2:
+        raise ReadError(f"{path}: lo0 rises {len(reference)} times after {PHASE_READ_FROM * 1e9:g} ns, "
+                        f"fewer than {PHASE_PERIODS + 2}")
+    starts = reference[:PHASE_PERIODS]
+    period = (reference[PHASE_PERIODS] - reference[0]) / PHASE_PERIODS
+    if abs(period * LO_HZ - 1) > 0.01:
+        raise ReadError(f"{path}: lo0 runs at {1 / period / 1e6:.1f} MHz, not the LO")
+    edges = [line_edges(table, line, starts, period, half, low, high) for line in range(LINES)]
+    rise = numpy.array([numpy.mean(edge[:, 0] - starts) for edge in edges])
+    width = numpy.array([numpy.mean(edge[:, 1] - edge[:, 0]) for edge in edges])
+    centre = rise + width / 2
+    ideal = numpy.arange(LINES) * period / LINES + period / 4
+    error = centre - ideal
+    quad = (error[:4] + error[4:]) / 2
+    shift = (quad[1] + quad[3] - quad[0] - quad[2]) / 2
+    residue = quad - numpy.mean(quad) - numpy.array([-1, 1, -1, 1]) * shift / 2
+    window = (table["time"] >= starts[0]) & (table["time"] <= starts[0] + PHASE_PERIODS * period)
+    levels_high, levels_low = [], []
+    for line, edge in enumerate(edges):
+        values = table[f"line{line}"]
+        levels_high.append(numpy.interp(edge[:, 0] + width[line] / 2, table["time"], values).min())
+        levels_low.append(numpy.interp(edge[:, 1] + (period - width[line]) / 2, table["time"], values).max())
+    slopes = numpy.array([edge[:, 2:] for edge in edges])
+    if not numpy.all(numpy.isfinite(slopes)):
+        raise ReadError(f"{path}: an LO edge has no 10 % or 90 % crossing")
+    return {
+        "rise_ps": (rise - numpy.arange(LINES) * period / LINES) * 1e12,
+        "quad_ps": quad * 1e12,
+        "shift_ps": shift * 1e12,
+        "shift_deg": shift / period * 360,
+        "skew_ps": math.sqrt(numpy.sum(residue ** 2) / 2) * 1e12,
+        "phase_err_deg": float(numpy.max(numpy.abs(rise - numpy.arange(LINES) * period / LINES))) / period * 360,
+        "duty_pct": width / period * 100,
+        "swing_v": min(levels_high) - max(levels_low),
+        "edge_rise_ps": float(numpy.max(slopes[:, :, 0])) * 1e12,
+        "edge_fall_ps": float(numpy.max(slopes[:, :, 1])) * 1e12,
+        "current_ma": -float(numpy.mean(table["isup"][window])) * 1e3,
+    }
+
+
+def phase_gen(folder):
+    """Figures of the phase generator's block deck, the worse of the clock port's two signs of error."""
+    found = {sign: phases(Path(folder) / f"phase_gen_{sign}.txt") for sign in CLOCK_SIGNS}
+    figures = {}
+    for sign in CLOCK_SIGNS:
+        figures[f"oe_shift_{sign}_ps"] = found[sign]["shift_ps"]
+        for index, value in enumerate(found[sign]["quad_ps"]):
+            figures[f"quad{index}_{sign}_ps"] = value
+    figures["oe_shift_ps"] = worst((abs(each["shift_ps"]) for each in found.values()), lowest=False)
+    figures["oe_shift_deg"] = worst((abs(each["shift_deg"]) for each in found.values()), lowest=False)
+    figures["quad_skew_ps"] = worst((each["skew_ps"] for each in found.values()), lowest=False)
+    figures["phase_err_deg"] = worst((each["phase_err_deg"] for each in found.values()), lowest=False)
+    figures["duty_min_pct"] = worst(float(numpy.min(each["duty_pct"])) for each in found.values())
+    figures["duty_max_pct"] = worst((float(numpy.max(each["duty_pct"])) for each in found.values()), lowest=False)
+    figures["swing_min_v"] = worst(each["swing_v"] for each in found.values())
+    figures["rise_max_ps"] = worst((each["edge_rise_ps"] for each in found.values()), lowest=False)
+    figures["fall_max_ps"] = worst((each["edge_fall_ps"] for each in found.values()), lowest=False)
+    figures["ipg_ma"] = worst((each["current_ma"] for each in found.values()), lowest=False)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m carmix.reader")
-    parser.add_argument("bench", choices=("channel", "bandwidth", "noise"))
+    parser.add_argument("bench", choices=("channel", "bandwidth", "noise", "phase_gen"))
     parser.add_argument("folder")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="simulation temperature in C, for the noise bench")
@@ -239,7 +358,7 @@ def main(argv=None):
                 raise ReadError("the noise figure needs --temp or SIGNOFF_TEMP")
             figures = noise(arguments.folder, float(arguments.temp))
         else:
-            figures = {"channel": channel, "bandwidth": bandwidth}[arguments.bench](arguments.folder)
+            figures = {"channel": channel, "bandwidth": bandwidth, "phase_gen": phase_gen}[arguments.bench](arguments.folder)
     except ReadError as error:
         print(f"carmix.reader: {error}", file=sys.stderr)
         return 1
