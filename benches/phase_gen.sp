@@ -50,8 +50,9 @@ cwire_lo7 lo7 0 30f
 + v(xpg.clk)={vdd-0.37} v(xpg.clkb)={vdd-0.82}
 + v(xpg.mid0)={vdd} v(xpg.mid1)=0 v(xpg.mid2)=0 v(xpg.mid3)=0
 + v(xpg.mid4)=0 v(xpg.mid5)={vdd} v(xpg.mid6)={vdd} v(xpg.mid7)={vdd}
++ v(xpg.xcorrect.control)=1.3 v(xpg.xcorrect.mean)={vdd/2} v(xpg.xcorrect.mean_b)={vdd/2}
 
-.save v(vdd) i(vsup) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
+.save v(vdd) i(vsup) v(xpg.xcorrect.control) v(xpg.xcorrect.mean) v(xpg.xcorrect.mean_b) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 
 .control
 set wr_singlescale

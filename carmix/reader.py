@@ -17,6 +17,8 @@ SOURCE_OHM = 50.0
 WINDOW_PERIODS = 16
 
 CHANNEL_RUNS = ("none", "h1_0", "h1_90", "h3_0", "h3_90", "h5_0", "h5_90")
+# the clock port at 51 % duty and +10 mV, and at 49 % and -10 mV
+CLOCK_SIGNS = ("pos", "neg")
 BANDWIDTH_OFFSETS_HZ = (2.5e6, 5e6)
 
 
@@ -138,23 +140,39 @@ def check_sense(found):
     return turn
 
 
-def channel(folder):
-    found = settled(folder, "channel", CHANNEL_RUNS[1:])
+def channel_sign(folder, stem):
+    """Gain, rejection and power of the channel deck's runs at one sign of the clock port's error."""
+    found = settled(folder, stem, CHANNEL_RUNS[1:])
     check_sense(found)
     gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
-    wide = [db(gain) for gain in gains["h1"]]
-    figures = {
-        "cg_wide_db": worst(wide),
-        "cg_wide_i_db": wide[0],
-        "cg_wide_q_db": wide[1],
-        "hr3_db": worst(db(main / third) for main, third in zip(gains["h1"], gains["h3"])),
-        "hr5_db": worst(db(main / fifth) for main, fifth in zip(gains["h1"], gains["h5"])),
-    }
-    ratio = transimpedance_ratio(folder)
-    figures["cg_narrow_db"] = worst(gain + db(each) for gain, each in zip(wide, ratio))
-    supply = load(Path(folder) / "channel_none.txt", ("time", "psup"))
+    supply = load(Path(folder) / f"{stem}_none.txt", ("time", "psup"))
     start, end = window(supply["time"])
-    figures["power_mw"] = 1e3 * average(supply["time"], supply["psup"], start, end)
+    return {
+        "wide": [db(gain) for gain in gains["h1"]],
+        "hr3": [db(main / third) for main, third in zip(gains["h1"], gains["h3"])],
+        "hr5": [db(main / fifth) for main, fifth in zip(gains["h1"], gains["h5"])],
+        "power_mw": 1e3 * average(supply["time"], supply["psup"], start, end),
+    }
+
+
+def channel(folder):
+    """The channel deck's figures, each the worse over both paths and both signs of the clock port's error."""
+    signs = {sign: channel_sign(folder, f"channel_{sign}") for sign in CLOCK_SIGNS}
+    wide_i = worst(each["wide"][0] for each in signs.values())
+    wide_q = worst(each["wide"][1] for each in signs.values())
+    figures = {
+        "cg_wide_db": worst((wide_i, wide_q)),
+        "cg_wide_i_db": wide_i,
+        "cg_wide_q_db": wide_q,
+        "hr3_db": worst(value for each in signs.values() for value in each["hr3"]),
+        "hr5_db": worst(value for each in signs.values() for value in each["hr5"]),
+    }
+    for sign, each in signs.items():
+        figures[f"hr3_{sign}_db"] = worst(each["hr3"])
+        figures[f"hr5_{sign}_db"] = worst(each["hr5"])
+    ratio = transimpedance_ratio(folder)
+    figures["cg_narrow_db"] = worst(gain + db(each) for gain, each in zip((wide_i, wide_q), ratio))
+    figures["power_mw"] = worst((each["power_mw"] for each in signs.values()), lowest=False)
     return figures
 
 
@@ -229,7 +247,6 @@ def noise(folder, temperature):
 LINES = 8
 PHASE_PERIODS = 8
 PHASE_READ_FROM = 64e-9
-CLOCK_SIGNS = ("pos", "neg")
 
 
 def crossings(time, values, level, rising):

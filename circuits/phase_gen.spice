@@ -11,7 +11,10 @@ XMclkp clkb clkp clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as
 XMclkn clk clkn clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to XMclkp
 XRclk clk_top clk vss sky130_fd_pr__res_high_po w=0.69 l=2.7 $ 1.8 kOhm, 0.45 V swing at 250 uA
 XRclkb clk_top clkb vss sky130_fd_pr__res_high_po w=0.69 l=2.7 $ matched to XRclk
-XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=0.69 l=2 $ 1.5 kOhm common-mode shift
+XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=2.8 $ 0.92 kOhm, the same 0.37 V shift with the corrector's 80 uA
+
+* duty-cycle corrector
+Xcorrect vdd vss ib_pg clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 phase_gen_corrector
 
 * twisted ring
 * Latches 1 and 3 track while clk is high, so a static clock (clkp high) parks
@@ -51,6 +54,78 @@ Xcouple1 vdd vss mid1 mid5 phase_gen_coupler
 Xcouple2 vdd vss mid2 mid6 phase_gen_coupler
 Xcouple3 vdd vss mid3 mid7 phase_gen_coupler
 .ends phase_gen
+
+.subckt phase_gen_corrector vdd vss bias clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+
+* clock image
+* Product k of adjacent lines is high from the rise of lo_k to the rise of
+* lo_k+1. The even products span the clock's high phase and the odd ones its
+* low phase. Each of image and image_b is pulled down by one set of products
+* and up by the other, so it switches like an inverter on one lo line at every
+* edge and never fights, and their averages differ by the odd-against-even
+* shift at rail level.
+XMdown0a image_b lo0 down0 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ with the pull-ups, a tenth of a line's switch load, alike on every line
+XMdown0b down0 lo5 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown2a image_b lo2 down2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown2b down2 lo7 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown4a image_b lo4 down4 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown4b down4 lo1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown6a image_b lo6 down6 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown6b down6 lo3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMup1a image_b lo5 up1 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16 $ two and a half times the nfet, so the image still reaches vdd at slow_cold
+XMup1b up1 lo2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup3a image_b lo7 up3 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup3b up3 lo4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup5a image_b lo1 up5 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup5b up5 lo6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup7a image_b lo3 up7 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup7b up7 lo0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMdown1a image lo1 down1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown1b down1 lo6 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown3a image lo3 down3 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown3b down3 lo0 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown5a image lo5 down5 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown5b down5 lo2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown7a image lo7 down7 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdown7b down7 lo4 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMup0a image lo4 up0 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup0b up0 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup2a image lo6 up2 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup2b up2 lo3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup4a image lo0 up4 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup4b up4 lo5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup6a image lo2 up6 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMup6b up6 lo7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+
+* averages
+XRmean image mean vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, pole near 100 MHz with the amplifier's gate
+XRmeanb image_b mean_b vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to XRmean
+
+* integrator
+* The cascodes hold both input drains alike, because control sits near the
+* clock's common mode while the mirror sits a pfet threshold below vdd, and
+* the difference would otherwise read as about 1 ps of offset.
+XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, one reference unit
+XMimage image_drain mean tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ 20 um2 keeps the offset near 0.2 ps; wide lvt in weak inversion leaves the tail headroom at slow_cold
+XMimageb imageb_drain mean_b tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matched to XMimage
+XMcascode mirror clock_cm image_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ gate on the clock's common mode, 0.2 V of drain for the pair
+XMcascodeb control clock_cm imageb_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to XMcascode
+XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 16 um2 in strong inversion, so its mismatch counts a third at the input; small, so the mirror pole stays near 70 MHz
+XMload control mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matched to XMdiode
+XCint control vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, loop crossing near 15 MHz
+
+* clock common mode
+XRcmp clkp clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kOhm, no load on the 50 ohm port
+XRcmn clkn clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to XRcmp
+XMcmdecap vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
+
+* correction
+* The pair steers at most 80 uA between the buffer outputs, which moves the
+* odd lines by about 25 ps and leaves a parked clock 0.3 V of steering.
+XMctail correct_tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 80 uA, four reference units
+XMcontrol clk control correct_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pulls clk down while the clock is high too long
+XMreference clkb clock_cm correct_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to XMcontrol
+.ends phase_gen_corrector
 
 .subckt phase_gen_latch vdd vss d db track hold bias q qb
 XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 200 uA, ten reference units

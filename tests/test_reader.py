@@ -68,21 +68,21 @@ def test_third_harmonic_residue_reads_in_either_sense(tmp_path, sense3):
 
 def test_missing_file_fails(tmp_path):
     synthetic.channel_folder(tmp_path)
-    (tmp_path / "channel_h5_90.txt").unlink()
-    with pytest.raises(reader.ReadError, match="channel_h5_90.txt: no such file"):
+    (tmp_path / "channel_neg_h5_90.txt").unlink()
+    with pytest.raises(reader.ReadError, match="channel_neg_h5_90.txt: no such file"):
         reader.channel(tmp_path)
 
 
 def test_garbled_file_fails(tmp_path):
     synthetic.channel_folder(tmp_path)
-    shutil.copy(CASES / "garbled_run.txt", tmp_path / "channel_h1_0.txt")
+    shutil.copy(CASES / "garbled_run.txt", tmp_path / "channel_pos_h1_0.txt")
     with pytest.raises(reader.ReadError, match="not a row of numbers"):
         reader.channel(tmp_path)
 
 
 def test_short_run_fails(tmp_path):
     synthetic.channel_folder(tmp_path)
-    synthetic.channel_run(tmp_path / "channel_h1_90.txt", 1, 90, stop=20e-9)
+    synthetic.channel_run(tmp_path / "channel_neg_h1_90.txt", 1, 90, stop=20e-9)
     with pytest.raises(reader.ReadError):
         reader.channel(tmp_path)
 
@@ -125,14 +125,14 @@ def write_noise(folder, inoise, onoise):
 
 
 def test_noise_figure_of_a_noiseless_channel_is_the_source_alone(tmp_path):
-    synthetic.channel_folder(tmp_path, stem="noise")
+    synthetic.runs(tmp_path, "noise")
     source = math.sqrt(4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM)
     write_noise(tmp_path, source, 0.0)
     assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_noise_figure_adds_the_baseband_share(tmp_path):
-    synthetic.channel_folder(tmp_path, stem="noise", gain_i=20.0, gain_q=10.0)
+    synthetic.runs(tmp_path, "noise", gain_i=20.0, gain_q=10.0)
     source = 4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM
     # baseband noise equal to the source's share through the lower gain doubles the noise factor
     write_noise(tmp_path, math.sqrt(source), math.sqrt(2 * 10.0 ** 2 * source))
@@ -142,3 +142,75 @@ def test_noise_figure_adds_the_baseband_share(tmp_path):
 def test_noise_needs_a_temperature(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert reader.main(["noise", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("worse", ["pos", "neg"])
+def test_rejection_is_the_worse_clock_sign_in_either_order(tmp_path, worse):
+    other = {"hr3": (0.2, 0.2)}
+    bad = {"hr3": (0.2, 0.4)}
+    synthetic.runs(tmp_path, "channel_pos", **(bad if worse == "pos" else other))
+    synthetic.runs(tmp_path, "channel_neg", **(bad if worse == "neg" else other))
+    for name in (0, 1):
+        synthetic._write(tmp_path / f"channel_zt_{name}.txt", {"frequency": [1e5, 1e5], "zi": [2400.0] * 2, "zq": [2400.0] * 2})
+    found = reader.channel(tmp_path)
+    assert found["hr3_db"] == pytest.approx(20 * math.log10(20 / 0.4), abs=0.1)
+    assert found[f"hr3_{worse}_db"] == pytest.approx(found["hr3_db"])
+
+
+def test_swapped_i_and_q_at_one_sign_fail(tmp_path):
+    with pytest.raises(reader.ReadError, match="swapped"):
+        figures(tmp_path, negative={"sense": +1})
+
+
+@pytest.mark.parametrize("shift", [2e-12, -2e-12, 4e-12])
+def test_odd_against_even_shift_is_recovered_with_its_sign(tmp_path, shift):
+    synthetic.phase_folder(tmp_path, shift=shift)
+    found = reader.phase_gen(tmp_path)
+    assert found["oe_shift_pos_ps"] == pytest.approx(shift * 1e12, abs=0.05)
+    assert found["oe_shift_ps"] == pytest.approx(abs(shift) * 1e12, abs=0.05)
+    assert found["oe_shift_deg"] == pytest.approx(abs(shift) * reader.LO_HZ * 360, abs=0.01)
+    assert found["quad_skew_ps"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("shifts", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_shift_is_the_worse_clock_sign_in_either_order(tmp_path, shifts):
+    synthetic.phase_folder(tmp_path, shift=shifts[0], negative={"shift": -shifts[1]})
+    assert reader.phase_gen(tmp_path)["oe_shift_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_quad_skew_is_what_the_shift_leaves(tmp_path):
+    synthetic.phase_folder(tmp_path, quads=(1e-12, 0.5e-12, -1e-12, 0.5e-12))
+    found = reader.phase_gen(tmp_path)
+    assert found["oe_shift_ps"] == pytest.approx(0.5, abs=0.05)
+    assert found["quad_skew_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_duty_and_current_are_read(tmp_path):
+    synthetic.phase_folder(tmp_path, duty=0.49, current=3.3e-3, negative={"duty": 0.52})
+    found = reader.phase_gen(tmp_path)
+    assert found["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
+    assert found["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+    assert found["ipg_ma"] == pytest.approx(3.3, rel=1e-3)
+    assert found["swing_min_v"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_swapped_lines_show_as_phase_error(tmp_path):
+    synthetic.phase_folder(tmp_path, order=(0, 3, 2, 1, 4, 5, 6, 7))
+    assert reader.phase_gen(tmp_path)["phase_err_deg"] > 80
+
+
+def test_stuck_line_fails(tmp_path):
+    synthetic.phase_folder(tmp_path)
+    synthetic.phase_run(tmp_path / "phase_gen_neg.txt", stop=62e-9)
+    with pytest.raises(reader.ReadError, match="rises"):
+        reader.phase_gen(tmp_path)
+
+
+def test_phase_files_missing_or_garbled_fail(tmp_path):
+    synthetic.phase_folder(tmp_path)
+    (tmp_path / "phase_gen_neg.txt").unlink()
+    with pytest.raises(reader.ReadError, match="no such file"):
+        reader.phase_gen(tmp_path)
+    shutil.copy(CASES / "garbled_run.txt", tmp_path / "phase_gen_neg.txt")
+    with pytest.raises(reader.ReadError):
+        reader.phase_gen(tmp_path)

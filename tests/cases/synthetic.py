@@ -47,18 +47,23 @@ def channel_run(path, harmonic=0, phase=0.0, amplitude=0.01, gain_i=20.0, gain_q
     _write(path, {"time": time, "vi": vi, "vq": vq, "vin": tone, "psup": numpy.full_like(time, power)})
 
 
-def channel_folder(folder, gain_i=20.0, gain_q=20.0, hr3=(0.2, 0.2), hr5=(0.1, 0.1), sense=-1, sense3=1,
-                   ratio=(4.0, 4.0), power=15e-3, stem="channel"):
-    """Every file of the channel deck for the given path gains, harmonic gains and transimpedance ratios."""
+def runs(folder, stem, gain_i=20.0, gain_q=20.0, hr3=(0.2, 0.2), hr5=(0.1, 0.1), sense=-1, sense3=1, power=15e-3):
+    """The seven transients of one clock sign: no tone, then the LO, 3LO and 5LO at 0 and 90 degrees."""
     channel_run(folder / f"{stem}_none.txt", power=power)
     for phase in (0, 90):
         channel_run(folder / f"{stem}_h1_{phase}.txt", 1, phase, gain_i=gain_i, gain_q=gain_q, sense=sense, power=power)
         channel_run(folder / f"{stem}_h3_{phase}.txt", 3, phase + 17, gain_i=hr3[0], gain_q=hr3[1], sense=sense3)
         channel_run(folder / f"{stem}_h5_{phase}.txt", 5, phase - 40, gain_i=hr5[0], gain_q=hr5[1], sense=-sense3)
+
+
+def channel_folder(folder, ratio=(4.0, 4.0), negative=None, **options):
+    """Every file of the channel deck, alike at both clock signs unless negative gives the -1 sign's own options."""
+    runs(folder, "channel_pos", **options)
+    runs(folder, "channel_neg", **{**options, **(negative or {})})
     for name, scale in ((0, (1.0, 1.0)), (1, ratio)):
-        _write(folder / f"{stem}_zt_{name}.txt", {"frequency": numpy.array([1e5, 1e5]),
-                                                  "zi": 2400.0 * scale[0] * numpy.ones(2),
-                                                  "zq": 2400.0 * scale[1] * numpy.ones(2)})
+        _write(folder / f"channel_zt_{name}.txt", {"frequency": numpy.array([1e5, 1e5]),
+                                                   "zi": 2400.0 * scale[0] * numpy.ones(2),
+                                                   "zq": 2400.0 * scale[1] * numpy.ones(2)})
 
 
 def bandwidth_folder(folder, corner_hz=(4e6, 4e6), gain=20.0, amplitude=0.01):
@@ -76,3 +81,26 @@ def bandwidth_folder(folder, corner_hz=(4e6, 4e6), gain=20.0, amplitude=0.01):
             "time": time, "vi": vi + levels[0] * amplitude * numpy.cos(beat + 0.3),
             "vq": vq - levels[1] * amplitude * numpy.sin(beat + 0.3),
             "vin": amplitude * numpy.sin(2 * math.pi * (LO_HZ + offset) * time)})
+
+
+def phase_run(path, shift=0.0, quads=(0.0, 0.0, 0.0, 0.0), duty=0.5, order=tuple(range(8)), supply=1.8,
+              current=3.3e-3, edge=40e-12, start=60e-9, stop=90e-9, step=5e-12):
+    """The phase generator deck's lines: line k rises k eighths of an LO period after lo0, quad k's lines
+    (k and k+4) are moved by quads[k], the odd lines by shift more, and order[k] names the line written as k."""
+    period = 1 / LO_HZ
+    time = numpy.arange(start, stop + step / 2, step)
+    columns = {"time": time, "supply": numpy.full_like(time, supply), "isup": numpy.full_like(time, -current)}
+    for line in range(8):
+        source = order[line]
+        delay = source * period / 8 + quads[source % 4] + (shift if source % 2 else 0.0)
+        phase = numpy.mod(time - delay, period)
+        high = duty * period
+        level = numpy.clip(phase / edge, 0, 1) * (phase < high) + numpy.clip(1 - (phase - high) / edge, 0, 1) * (phase >= high)
+        columns[f"line{line}"] = supply * level
+    _write(path, columns)
+
+
+def phase_folder(folder, negative=None, **options):
+    """Both files of the phase generator deck, alike unless negative gives the -1 sign's own options."""
+    phase_run(folder / "phase_gen_pos.txt", **options)
+    phase_run(folder / "phase_gen_neg.txt", **{**options, **(negative or {})})
