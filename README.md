@@ -152,7 +152,7 @@ two hours, past the 120-minute CI limit.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, phase_gen and tia |
+| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia |
 | carmix/reader.py | reads the channel, bandwidth and noise decks' wrdata files and prints their figures |
 | tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself |
 | signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
