@@ -47,9 +47,11 @@ foreach line 0 1 2 3 4 5 6 7
 end
 let edges = high[0]*(1-high[7]) + high[1]*(1-high[0]) + high[2]*(1-high[1]) + high[3]*(1-high[2]) + high[4]*(1-high[3]) + high[5]*(1-high[4]) + high[6]*(1-high[5]) + high[7]*(1-high[6])
 print high
+let park_ok = 1
 if (abs(8*mean(high)-4) gt 0.1) or (abs(8*mean(low)-4) gt 0.1) or (abs(edges-1) gt 0.1)
-  echo "Error: the ring is not parked with four adjacent lo lines high and four low"
+  let park_ok = 0
 end
+echo "park_ok = $&park_ok"
 noise v(xdut.bbip,xdut.bbin) vrf lin 1 433meg 433meg
 let inoise = inoise_spectrum
 wrdata noise_rf.txt inoise

@@ -21,8 +21,10 @@ and the run that covers it. No limit was eased.
      - high
      - DC-coupled CML clock input. A static clock parks the ring, ``.nodeset`` picks the state and ``.ic`` fixes
        the start of every transient.
-     - The supply, stability and noise decks and the parked ``.ac`` of the channel deck stop with an error unless
-       four adjacent LO lines are above 0.9 vdd and the other four below 0.1 vdd, at every corner and sample.
+     - The supply, stability and noise decks print ``park_ok``, which is 1 only when four adjacent LO lines are
+       above 0.9 vdd and the other four below 0.1 vdd. The rows park_supply, park_stability and park_noise judge
+       it at every corner and sample of their decks. The parked ``.ac`` of the channel deck still reports a bad
+       park only with an error line.
    * - 2
      - A parked ``.ac`` from the RF port measures the coupling high-pass, because Cc blocks baseband.
      - high
