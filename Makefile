@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/carmix.toml
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: test channel bench check pending clean
+.PHONY: test channel bench check crossings pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +22,11 @@ pending:
 
 check: test pending
 	$(SIGNOFF) run $(CONFIG)
+
+# The crossing corners carry no locked limits, so the lock check is left out.
+# Any missed row or failed run still ends in SIGNOFF FAIL and a non-zero exit.
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml --only spec -j $(JOBS)
 
 clean:
 	rm -rf build
