@@ -23,10 +23,9 @@ pending:
 check: test pending
 	$(SIGNOFF) run $(CONFIG)
 
-# The crossing corners carry no locked limits, so the lock check is left out.
-# Any missed row or failed run still ends in SIGNOFF FAIL and a non-zero exit.
+# crossing corners, outside CI
 crossings:
-	$(SIGNOFF) run crossings/crossings.toml --only spec -j $(JOBS)
+	$(SIGNOFF) run crossings/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build
