@@ -89,6 +89,17 @@ Parked operating point
    20 kOhm pull on two holding-latch nodes, and the park check accepts any of the four states with four
    adjacent lines high, because one mismatch sample settled in another legal state.
 
+Duty cycle at slow and hot
+   At the slow_hot crossing (ss, 1.7 V, 85 C, typical passives) every LO line is high for 51.74 % of the period
+   against the 51 % limit of lo_duty_high (``make crossings`` on commit cd8a410). The latch outputs hold 50.0 %.
+   The line duty is the balance of three edge asymmetries that all move with temperature: the converter's slow
+   falling edge, the weak long nfet that raises the first driver inverter's threshold, and the last two driver
+   stages. From ss at -20 C to ss at 85 C, both at 1.7 V with typical passives, the converter's fall lags its rise
+   by 59 ps and then 115 ps, the first inverter's fall lags its rise by 12 ps and then 122 ps, and the last stages
+   add 46 ps and then 33 ps to the high time. The driver inverts, so the converter's lag shortens the high time
+   and the first inverter's lengthens it. The net shift moves from -1 ps to +40 ps of the 2.31 ns LO period.
+   The phase generator is not mended yet, and its rows are run again at every crossing after its next change.
+
 Benches
 -------
 

@@ -121,7 +121,8 @@ make test
 make bench BENCH=channel CORNER=tt
 ```
 
-`make channel` runs the channel deck at typical and prints its figures. `make check` runs the tests, prints the
+`make channel` runs the channel deck at typical and prints its figures. `make crossings` runs the block benches at
+the crossing corners outside CI, and doc/crossings.rst holds its results. `make check` runs the tests, prints the
 open items and then `signoff run signoff/carmix.toml`, which leaves `spec/table.md` and `spec/values.csv` in
 `build/signoff/carmix/`.
 
@@ -152,8 +153,9 @@ two hours, past the 120-minute CI limit.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, phase_gen and tia |
+| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, phase_gen and tia; blocks.toml lists the schematics, the block benches and their rows for both configurations |
 | carmix/reader.py | reads the channel, bandwidth and noise decks' wrdata files and prints their figures |
 | tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself |
 | signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
-| doc/ | design review and design failures |
+| crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
+| doc/ | design review, design failures and the crossing results |
