@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/carmix.toml
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: test channel bench check pending clean
+.PHONY: test channel bench check crossings pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +22,10 @@ pending:
 
 check: test pending
 	$(SIGNOFF) run $(CONFIG)
+
+# crossing corners, outside CI
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build
