@@ -4,7 +4,7 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings pending clean
+.PHONY: test channel bench check crossings mismatch pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,10 @@ check: test pending
 # crossing corners, outside CI
 crossings:
 	$(SIGNOFF) run crossings/crossings.toml -j $(JOBS)
+
+# 30-sample channel run at typical, outside CI
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build

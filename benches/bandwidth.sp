@@ -9,6 +9,8 @@ vsup vdd 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 
+* 49 % duty and -10 mV, the clock sign that reads the lower bandwidth
+alterparam clock_sign=-1
 alterparam tone_amp=0
 reset
 tran 10p 200n 150n

@@ -52,6 +52,7 @@ if (abs(8*mean(high)-4) gt 0.1) or (abs(8*mean(low)-4) gt 0.1) or (abs(edges-1) 
   let park_ok = 0
 end
 echo "park_ok = $&park_ok"
+echo "park_control_v = $&v(xdut.xpg.xcorrect.control)"
 noise v(xdut.bbip,xdut.bbin) vrf lin 1 433meg 433meg
 let inoise = inoise_spectrum
 wrdata noise_rf.txt inoise

@@ -5,7 +5,7 @@ carmix stability: differential and common-mode loop gain of both tias, switches 
 vsup vdd 0 {vdd}
 
 .save v(vdd) v(outip) v(outin) v(outqp) v(outqn)
-+ v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
++ v(xdut.xpg.xcorrect.control) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 + v(xdut.xtiai.second_p) v(xdut.xtiai.second_n) v(xdut.xtiaq.second_p) v(xdut.xtiaq.second_n)
 + i(v.xdut.xtiai.vprobep) i(v.xdut.xtiai.vproben) i(v.xdut.xtiaq.vprobep) i(v.xdut.xtiaq.vproben)
 
@@ -26,6 +26,7 @@ if (abs(8*mean(high)-4) gt 0.1) or (abs(8*mean(low)-4) gt 0.1) or (abs(edges-1) 
   let park_ok = 0
 end
 echo "park_ok = $&park_ok"
+echo "park_control_v = $&v(xdut.xpg.xcorrect.control)"
 
 * Tian's method: a voltage run and a current run for each loop, differential (0) then common mode (1).
 * Both tias are injected at once and each is read from its own probe.

@@ -5,7 +5,7 @@ carmix supply: rejection from vdd to the differential outputs, switches parked
 vsup vdd 0 dc {vdd} ac 1
 
 .save v(outip) v(outin) v(outqp) v(outqn) v(vdd)
-+ v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
++ v(xdut.xpg.xcorrect.control) v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
 .control
 op
@@ -24,6 +24,7 @@ if (abs(8*mean(high)-4) gt 0.1) or (abs(8*mean(low)-4) gt 0.1) or (abs(edges-1) 
   let park_ok = 0
 end
 echo "park_ok = $&park_ok"
+echo "park_control_v = $&v(xdut.xpg.xcorrect.control)"
 
 ac dec 5 1 1meg
 let gain_i = vecmax(mag(v(outip)-v(outin)))

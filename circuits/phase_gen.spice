@@ -6,12 +6,12 @@ XMref ib_pg ib_pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 * clock buffer
 * The shared resistor drops the buffer outputs about 0.37 V below vdd, so the
 * latch clock pairs and tails keep their headroom at 1.7 V.
-XMclk_tail clk_tail ib_pg vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8 $ 250 uA, steers two latch clock pairs per side
+XMclk_tail clk_tail ib_pg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=44.64 ps=44.64 $ 200 uA, steers two latch clock pairs per side
 XMclkp clkb clkp clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ switches fully on 0.4 V per side, low offset
 XMclkn clk clkn clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to XMclkp
-XRclk clk_top clk vss sky130_fd_pr__res_high_po w=0.69 l=2.7 $ 1.8 kOhm, 0.45 V swing at 250 uA
-XRclkb clk_top clkb vss sky130_fd_pr__res_high_po w=0.69 l=2.7 $ matched to XRclk
-XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=2.8 $ 0.92 kOhm, the same 0.37 V shift with the corrector's 80 uA
+XRclk clk_top clk vss sky130_fd_pr__res_high_po w=0.69 l=3.67 $ 2.25 kOhm, 0.45 V swing at 200 uA
+XRclkb clk_top clkb vss sky130_fd_pr__res_high_po w=0.69 l=3.67 $ matched to XRclk
+XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1.0 kOhm, a 0.37 V shift with the corrector's 80 uA
 
 * duty-cycle corrector
 Xcorrect vdd vss ib_pg clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 phase_gen_corrector
@@ -106,12 +106,12 @@ XRmeanb image_b mean_b vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to XR
 * clock's common mode while the mirror sits a pfet threshold below vdd, and
 * the difference would otherwise read as about 1 ps of offset.
 XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, one reference unit
-XMimage image_drain mean tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ 20 um2 keeps the offset near 0.2 ps; wide lvt in weak inversion leaves the tail headroom at slow_cold
-XMimageb imageb_drain mean_b tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matched to XMimage
+XMimage image_drain mean tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 20 um2 keeps the offset near 0.2 ps; wide lvt in weak inversion leaves the tail headroom at slow_cold
+XMimageb imageb_drain mean_b tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ matched to XMimage
 XMcascode mirror clock_cm image_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ gate on the clock's common mode, 0.2 V of drain for the pair
 XMcascodeb control clock_cm imageb_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to XMcascode
-XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 16 um2 in strong inversion, so its mismatch counts a third at the input; small, so the mirror pole stays near 70 MHz
-XMload control mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matched to XMdiode
+XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ lvt keeps the mirror above the cascodes' sources at slow_cold; strong inversion, so its mismatch counts a third at the input
+XMload control mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matched to XMdiode
 XCint control vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, loop crossing near 15 MHz
 
 * clock common mode
@@ -123,8 +123,8 @@ XMcmdecap vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=
 * The pair steers at most 80 uA between the buffer outputs, which moves the
 * odd lines by about 25 ps and leaves a parked clock 0.3 V of steering.
 XMctail correct_tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 80 uA, four reference units
-XMcontrol clk control correct_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ pulls clk down while the clock is high too long
-XMreference clkb clock_cm correct_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to XMcontrol
+XMcontrol clk control correct_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ pulls clk down while the clock is high too long; wide, so control stays within 0.1 V of the clock's common mode
+XMreference clkb clock_cm correct_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ matched to XMcontrol
 .ends phase_gen_corrector
 
 .subckt phase_gen_latch vdd vss d db track hold bias q qb
