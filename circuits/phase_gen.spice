@@ -65,25 +65,23 @@ XRqb vdd qb vss sky130_fd_pr__res_high_po w=0.69 l=4.2 $ matched to XRq
 .ends phase_gen_latch
 
 .subckt phase_gen_converter vdd vss inp inn bias out
-XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=5 ad=3.19 as=3.19 pd=24.9 ps=24.9 $ 110 uA sets the output slew near 10 mV/ps
+XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=21 l=1.5 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06 $ 110 uA, long channel because its current mismatch moves both edges of a line
 XMinp mirror inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ offset near 12 mV against little load on the latch
 XMinn out inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ matched to XMinp
 XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ small diode keeps the mirror pole fast
-XMmirror out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 1:2 mirror speeds the rising edge and cuts its mismatch sensitivity
+XMmirror out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=3 ad=1.0875 as=1.0875 pd=9.24 ps=9.24 $ 1:1.25 leaves little skew from mirror mismatch, and 1:1 pushes the duty cycle above 51 %
 .ends phase_gen_converter
 
 .subckt phase_gen_driver vdd vss in mid out
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak long nfet raises the threshold to about 0.96 V, which centres the duty cycle
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.6 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ weak long nfet raises the threshold to about 0.94 V, which centres the duty cycle, and the length narrows its spread over corners
 XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ sets the threshold with XMn1
-XMn2 pre mid vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=10.16 ps=10.16 $ fanout near 3 toward the output stage
+XMn2 pre mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ fanout near 3, widened with XMn3 to keep the rise below 61.7 ps at slow_cold
 XMp2 pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=5 ad=3.19 as=3.19 pd=24.9 ps=24.9 $ fanout near 3 toward the output stage
-XMn3 out pre vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ fall below 50 ps into 20 switch gates and 30 fF
+XMn3 out pre vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=6 ad=3.77 as=3.77 pd=29.48 ps=29.48 $ fall below 50 ps at slow_cold into 20 switch gates and 30 fF
 XMp3 out pre vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=17 ad=9.86 as=9.86 pd=77.86 ps=77.86 $ rise near 60 ps at slow_cold
 .ends phase_gen_driver
 
 .subckt phase_gen_coupler vdd vss a b
-XMna b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weaker than the first stage, so a line still switches its partner
-XMpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ long channel for matching
-XMnb a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMna
-XMpb a b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ matched to XMpa
+XMpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up only, which holds the duty cycle within 49 to 51 % over corners without a long fight against the first stage
+XMpb a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMpa
 .ends phase_gen_coupler
