@@ -317,7 +317,6 @@ def phases(path):
     quad = (error[:4] + error[4:]) / 2
     shift = (quad[1] + quad[3] - quad[0] - quad[2]) / 2
     residue = quad - numpy.mean(quad) - numpy.array([-1, 1, -1, 1]) * shift / 2
-    window = (table["time"] >= starts[0]) & (table["time"] <= starts[0] + PHASE_PERIODS * period)
     levels_high, levels_low = [], []
     for line, edge in enumerate(edges):
         values = table[f"line{line}"]
@@ -337,7 +336,7 @@ def phases(path):
         "swing_v": min(levels_high) - max(levels_low),
         "edge_rise_ps": float(numpy.max(slopes[:, :, 0])) * 1e12,
         "edge_fall_ps": float(numpy.max(slopes[:, :, 1])) * 1e12,
-        "current_ma": -float(numpy.mean(table["isup"][window])) * 1e3,
+        "current_ma": -average(table["time"], table["isup"], starts[0], starts[0] + PHASE_PERIODS * period) * 1e3,
     }
 
 
