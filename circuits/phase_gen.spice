@@ -11,7 +11,7 @@ XMclkp clkb clkp clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as
 XMclkn clk clkn clk_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to XMclkp
 XRclk clk_top clk vss sky130_fd_pr__res_high_po w=0.69 l=3.67 $ 2.25 kOhm, 0.45 V swing at 200 uA
 XRclkb clk_top clkb vss sky130_fd_pr__res_high_po w=0.69 l=3.67 $ matched to XRclk
-XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1.0 kOhm, a 0.37 V shift with the corrector's 80 uA
+XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1.0 kOhm, about 0.3 V of shift with the corrector's 50 uA
 
 * duty-cycle corrector
 Xcorrect vdd vss ib_pg clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 phase_gen_corrector
@@ -64,38 +64,38 @@ Xcouple3 vdd vss mid3 mid7 phase_gen_coupler
 * and up by the other, so it switches like an inverter on one lo line at every
 * edge and never fights, and their averages differ by the odd-against-even
 * shift at rail level.
-XMdown0a image_b lo0 down0 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ with the pull-ups, a tenth of a line's switch load, alike on every line
-XMdown0b down0 lo5 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown2a image_b lo2 down2 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown2b down2 lo7 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown4a image_b lo4 down4 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown4b down4 lo1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown6a image_b lo6 down6 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown6b down6 lo3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMup1a image_b lo5 up1 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16 $ two and a half times the nfet, so the image still reaches vdd at slow_cold
-XMup1b up1 lo2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup3a image_b lo7 up3 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup3b up3 lo4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup5a image_b lo1 up5 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup5b up5 lo6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup7a image_b lo3 up7 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup7b up7 lo0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMdown1a image lo1 down1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown1b down1 lo6 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown3a image lo3 down3 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown3b down3 lo0 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown5a image lo5 down5 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown5b down5 lo2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown7a image lo7 down7 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMdown7b down7 lo4 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMup0a image lo4 up0 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup0b up0 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup2a image lo6 up2 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup2b up2 lo3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup4a image lo0 up4 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup4b up4 lo5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup6a image lo2 up6 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
-XMup6b up6 lo7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XMdown0a image_b lo0 down0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the pull-ups, an eighth of a line's switch load, alike on every line
+XMdown0b down0 lo5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown2a image_b lo2 down2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown2b down2 lo7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown4a image_b lo4 down4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown4b down4 lo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown6a image_b lo6 down6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown6b down6 lo3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup1a image_b lo5 up1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16 $ two and a half times the nfet, so the image still reaches vdd at slow_cold
+XMup1b up1 lo2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup3a image_b lo7 up3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup3b up3 lo4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup5a image_b lo1 up5 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup5b up5 lo6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup7a image_b lo3 up7 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup7b up7 lo0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMdown1a image lo1 down1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown1b down1 lo6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown3a image lo3 down3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown3b down3 lo0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown5a image lo5 down5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown5b down5 lo2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown7a image lo7 down7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown7b down7 lo4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup0a image lo4 up0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup0b up0 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup2a image lo6 up2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup2b up2 lo3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup4a image lo0 up4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup4b up4 lo5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup6a image lo2 up6 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+XMup6b up6 lo7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 
 * averages
 XRmean image mean vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, pole near 100 MHz with the amplifier's gate
@@ -112,7 +112,7 @@ XMcascode mirror clock_cm image_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
 XMcascodeb control clock_cm imageb_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to XMcascode
 XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ lvt keeps the mirror above the cascodes' sources at slow_cold; strong inversion, so its mismatch counts a third at the input
 XMload control mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matched to XMdiode
-XCint control vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, loop crossing near 15 MHz
+XCint control vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, settles within 60 ns
 
 * clock common mode
 XRcmp clkp clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kOhm, no load on the 50 ohm port
@@ -120,9 +120,9 @@ XRcmn clkn clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to XRcm
 XMcmdecap vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
 
 * correction
-* The pair steers at most 80 uA between the buffer outputs, which moves the
-* odd lines by about 25 ps and leaves a parked clock 0.3 V of steering.
-XMctail correct_tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 80 uA, four reference units
+* The pair steers at most 50 uA between the buffer outputs, which moves the
+* odd lines by about 20 ps either way and leaves a parked clock 0.34 V of steering.
+XMctail correct_tail bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.16 ps=10.16 $ 50 uA, two and a half reference units
 XMcontrol clk control correct_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ pulls clk down while the clock is high too long; wide, so control stays within 0.1 V of the clock's common mode
 XMreference clkb clock_cm correct_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ matched to XMcontrol
 .ends phase_gen_corrector
@@ -140,11 +140,11 @@ XRqb vdd qb vss sky130_fd_pr__res_high_po w=0.69 l=4.2 $ matched to XRq
 .ends phase_gen_latch
 
 .subckt phase_gen_converter vdd vss inp inn bias out
-XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=21 l=1.5 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06 $ 110 uA, long channel because its current mismatch moves both edges of a line
+XMtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=1.5 nf=7 ad=5.075 as=5.075 pd=39.5 ps=39.5 $ 90 uA, long channel because its current mismatch moves both edges of a line
 XMinp mirror inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ offset near 12 mV against little load on the latch
 XMinn out inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ matched to XMinp
 XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ small diode keeps the mirror pole fast
-XMmirror out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=3 ad=1.0875 as=1.0875 pd=9.24 ps=9.24 $ 1:1.25 leaves little skew from mirror mismatch, and 1:1 pushes the duty cycle above 51 %
+XMmirror out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=3 ad=0.957 as=0.957 pd=7.76 ps=7.76 $ 1:1.1 leaves little skew from mirror mismatch and centres the duty cycle at 90 uA
 .ends phase_gen_converter
 
 .subckt phase_gen_driver vdd vss in mid out
@@ -157,6 +157,6 @@ XMp3 out pre vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=17 ad=9.86 as=9.86 p
 .ends phase_gen_driver
 
 .subckt phase_gen_coupler vdd vss a b
-XMpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up only, which holds the duty cycle within 49 to 51 % over corners without a long fight against the first stage
+XMpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up only, which holds the duty cycle within 49 to 51 % at the three corners without a long fight against the first stage
 XMpb a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMpa
 .ends phase_gen_coupler
