@@ -23,8 +23,8 @@ and the run that covers it. No limit was eased.
        the start of every transient.
      - The supply, stability and noise decks print ``park_ok``, which is 1 only when four adjacent LO lines are
        above 0.9 vdd and the other four below 0.1 vdd. The rows park_supply, park_stability and park_noise judge
-       it at every corner and sample of their decks. The parked ``.ac`` of the channel deck still reports a bad
-       park only with an error line.
+       it at every corner and sample of their decks, and park_channel and park_channel_mismatch judge the
+       channel deck's parked ``.ac``.
    * - 2
      - A parked ``.ac`` from the RF port measures the coupling high-pass, because Cc blocks baseband.
      - high
@@ -96,4 +96,92 @@ and the run that covers it. No limit was eased.
      - high
      - The clock port has limits of 50 +/- 1 % duty, 10 mV of differential offset and 50 ps edges, which take 7 ps
        of the 23 ps that 30 dB allows.
-     - The channel and bandwidth decks drive the clock at the worst duty and offset of the port limits.
+     - The channel deck runs at both signs of the port limits and the bandwidth deck at the sign that reads the
+       lower bandwidth. Finding 16 and the duty-cycle corrector below replace the budget of this row.
+
+Review of the changed plan
+--------------------------
+
+The first channel changed the harmonic-rejection budget, the cost budget and the layout plan, so the changed
+plan was read again in the same way. Findings 14 to 18 come from that reading, and the rows after them record
+repairs to the benches and the sign-off made at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - An integrating duty-cycle corrector sees a parked clock as 100 % duty and drives the clock buffer toward
+       balance, so every latch half tracks and half holds and the park fails in every parked deck.
+     - high
+     - The correction is a differential pair of 50 uA on the buffer outputs against the buffer's 200 uA, so a
+       parked clock keeps 0.34 V of steering with the corrector at its limit. Parked decks print the control
+       node (``park_control_v``), which rests at a rail in every parked run.
+     - ``park_ok`` rows in the channel, supply, stability and noise decks at every corner and sample.
+   * - 15
+     - A corrector that senses the CML clock turns its own offset and the 2.6 % mismatch of the buffer loads
+       into odd-against-even shift common to every quad.
+     - high
+     - The corrector senses the LO lines at rail level. Products of adjacent lines build an image of the clock
+       and its complement, and an integrating amplifier with 20 um2 inputs nulls the difference of their
+       averages. Its own mismatch is held to 1 ps sigma.
+     - Row lo_odd_even_shift_sigma, 30 samples on the phase generator bench.
+   * - 16
+     - The rejection split was measured at one sign of port error, and the other sign (49 %, -10 mV) cost 9 dB
+       of HR3 at tt. CI never saw that sign.
+     - high
+     - The channel deck runs every tone at both signs and reports the worse. The phase generator bench runs
+       both signs. The bandwidth and noise figures differ by 0.03 % and 0 between signs at tt, so their decks
+       run one sign, the worse for bandwidth.
+     - Rows hr3, hr5, hr3_mismatch and hr5_mismatch read ``hr3_db`` and ``hr5_db`` over both signs.
+   * - 17
+     - The phase generator bench ran 36 ns with an ideal clock, so it would read a corrector that has not
+       settled, and its 1 degree row allowed four times the 1.5 ps target.
+     - medium
+     - The bench runs 90 ns at both signs and reads eight LO periods after 64 ns. The corrector settles within
+       about 50 ns from its preset level.
+     - Rows lo_odd_even_shift (0.23 degrees at each corner) and lo_odd_even_shift_sigma.
+   * - 18
+     - A drawn core with one device a finger would raise the channel's device count 2.5 times, and with the
+       channel at both signs the sum of CI runs could pass 150 minutes.
+     - medium
+     - Sign-off on the project's own merged extraction where Magic keeps fingers apart, and the measured sum
+       of CI runs in the README.
+     - The README's cost table, measured with nothing else running.
+   * - R1
+     - The README's cost table was measured while other simulations shared the machine and read several times
+       high.
+     - medium
+     - Costs are taken from each run log's ``Total elapsed time`` on an idle machine.
+     - README, simulation cost.
+   * - R2
+     - A bad park was caught only by the wording of an error line.
+     - medium
+     - ``park_ok`` (1 or 0) is printed and judged.
+     - Rows park_channel, park_channel_mismatch, park_supply, park_stability and park_noise.
+   * - R3
+     - The weight share of the rejection budget had no bench of its own.
+     - medium
+     - The core bench drives hr_core alone and reports each cell's transconductance, the centre-to-side ratio
+       against sqrt(2) and the worst I-against-Q cell mismatch.
+     - Rows core_centre_ratio and core_iq_mismatch (30 samples) and core_unit_transconductance.
+   * - R4
+     - The TIA carries loop-break sources inside its subcircuit.
+     - low
+     - They stay, as a stability probe of the kind analog schematics carry. With lg_v, lg_i and lg_cm at 0 they
+       are a plain wire and open circuits, and only the stability deck sets them.
+     - Stability deck. Every other deck runs with the probe at zero.
+   * - R5
+     - At the crossing corners the lines' common duty cycle spread from 48.65 % (fast_cold) to 51.39 %
+       (slow_hot), 2.7 % against the 2 % window of lo_duty_low and lo_duty_high, because the converter's and
+       the first driver stage's edge asymmetries move differently with temperature and process.
+     - high
+     - A common duty loop in the phase generator averages the eight lines through matched resistors and sets a
+       trimmed pull-down branch in each driver's first inverter until the average is vdd/2.
+     - Rows lo_duty_low and lo_duty_high at the three corners in CI and at every crossing in ``make
+       crossings`` (doc/crossings.rst).

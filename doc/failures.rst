@@ -79,8 +79,9 @@ Coupler too strong
 
 Small devices and mismatch
    A 0.5 um first-stage nfet showed 29 mV of threshold sigma. Devices that set an edge keep at least 1 um of
-   width or a longer channel. Larger converter devices slowed their nodes and made the skew worse, so the
-   converter is sized for slew.
+   width or a longer channel. Larger converter input and mirror devices slowed their nodes and made the skew
+   worse, so the converter is sized for slew. Its tail is the exception, because its area sits off the signal
+   path, and it is now long.
 
 Parked operating point
    With only the latch outputs set by ``.nodeset``, Newton failed and gmin stepping, which ignores
@@ -88,6 +89,65 @@ Parked operating point
    noise decks. The clock buffer outputs and the driver first stages are now set too, parked decks add a
    20 kOhm pull on two holding-latch nodes, and the park check accepts any of the four states with four
    adjacent lines high, because one mismatch sample settled in another legal state.
+
+Coupler fight dominated the random skew
+   Cross-coupled inverters between the first-stage outputs of complementary drivers held the duty cycle at 50.0
+   to 50.1 %, but the first stage then fought the coupler for 100 to 200 ps, and that ratioed fight set the quad
+   timing. The random skew left after the mean and the odd-against-even shift was 2.88 ps RMS over 30 samples
+   at tt (phase generator bench, commit 6b09167). Single-device threshold shifts of 10 mV, weighted by the kit's
+   mismatch sigma, put the largest shares in the converter mirror, the driver's first stage, the converter tail
+   and the latch clock pair. The coupler is now a weak pfet pair only, the converter tail is long, the mirror is
+   1:1.1 and the first-stage nfet is longer. The skew is 2.09 ps RMS over 30 samples at tt after the current
+   was cut (below).
+
+Larger latch load stranded the park
+   A 3.0 kOhm latch load lowered the skew slightly but made the holding latches bistable against the 20 kOhm
+   park pull. The tt noise deck then parked with lo1 to lo4 high and read 19.1 dB of noise figure instead of
+   11.8 dB. The load stays at 2.5 kOhm.
+
+Long tail mirror drew more current
+   A converter tail at 1 um with the W/L of the 0.5 um reference drew 153 uA instead of 107 uA. Long-channel
+   mirrors are sized by simulation.
+
+Odd lines late by the clock port's error
+   With the clock at the port's limits (51 % and +10 mV, or 49 % and -10 mV) the odd quads moved 7.6 ps against
+   the even ones at tt, and the other sign had never been simulated. A duty-cycle corrector now senses the LO
+   lines and nulls the shift. Its own faults are below.
+
+Corrector images stuck low
+   The first corrector built its clock images with cross-coupled pfet pull-ups. The product stacks fought them
+   and the images averaged 0.45 V, which starved the amplifier's tail, and the loop left 2 to 10 ps. Each image
+   is now pulled up by the other set of products, so it switches like an inverter and never fights.
+
+Amplifier offset from the output level
+   The control node sits near the clock's common mode (1.3 V) and the amplifier's mirror near 0.65 V. Channel-
+   length modulation of the input pair read this as 0.9 ps of shift at tt. Cascodes with their gates on the
+   clock's common mode hold both input drains alike, and the residue is 0.2 ps.
+
+Amplifier starved at slow_cold
+   With 2 um pull-ups the images averaged 0.5 V at slow_cold, the amplifier's tail sat at 15 mV and the 49 %
+   sign was still 7.1 ps off at the end of the run. Wider pull-ups, a wide lvt input pair in weak inversion and
+   an lvt mirror keep the tail at 0.16 V and the mirror above the cascodes' sources.
+
+Corrector's own mismatch
+   The residual shift over 30 samples at tt was 1.4 ps sigma with 0.7 um stack nfets. Runs with nominal copies of
+   the corrector's devices showed that the product stacks, not the amplifier, set it, because each image edge
+   waits on the drive of one stack. Stack nfets of 1.4 um gave 0.77 ps. The current cut below took them back to
+   1 um and the sigma is 0.87 ps against the 1 ps budget.
+
+Correction against the latch duty
+   The correction offsets the buffer outputs, so the clock's high and low phases differ in amplitude. At
+   slow_cold the latches then gave odd and even lines different duty cycles, and their rising edges sat 9.6 ps
+   apart (1.49 degrees of lo_phase_error) while their centres agreed. A wider correction pair keeps the control
+   node within 0.1 V of the common mode, and the slower 200 uA buffer with 2.25 kOhm loads lowers the error to
+   0.52 degrees.
+
+Phase generator over its current
+   The phase generator bench first printed an unweighted mean of unevenly spaced time points, which read
+   3.20 mA where the time average was 3.37 mA. With the corrector the time average was 3.62 mA against the
+   3.5 mA row. The reader now integrates over time, the clock buffer runs at 200 uA, the correction pair at
+   50 uA, the corrector stacks are smaller and the converters run at 90 uA with a 1:1.1 mirror to keep the duty
+   cycle centred. The block draws 3.39 mA at tt.
 
 Duty cycle at slow and hot
    At the slow_hot crossing (ss, 1.7 V, 85 C, typical passives) every LO line is high for 51.74 % of the period
@@ -98,7 +158,31 @@ Duty cycle at slow and hot
    by 59 ps and then 115 ps, the first inverter's fall lags its rise by 12 ps and then 122 ps, and the last stages
    add 46 ps and then 33 ps to the high time. The driver inverts, so the converter's lag shortens the high time
    and the first inverter's lengthens it. The net shift moves from -1 ps to +40 ps of the 2.31 ns LO period.
-   The phase generator is not mended yet, and its rows are run again at every crossing after its next change.
+   On commit 1ece669, with the corrector and the 90 uA converters, the crossings read 48.65 % at fast_cold,
+   51.39 % at slow_hot and 51.24 % at slow_cold_passives_low, a spread of 2.7 % against the 2 % window, so
+   no fixed sizing could centre it. A common duty loop now averages the eight lines through matched 400 kOhm
+   resistors and sets a trimmed pull-down branch in each driver's first inverter until the average is vdd/2.
+   Three actuators were tried on the phase generator bench at slow_hot, fast_cold and tt_passives_low. Trim
+   current sources on the converter outputs ran out of range at fast_cold, where a pfet source cannot take
+   current away. A starving device in series with the whole first-stage pull-down held the lines at 55 to
+   59 % even fully on. A parallel branch (1 um fixed, 1.6 um trimmed) holds every crossing within 49.85 to
+   50.69 %. Sensing with the corrector's two image averages instead of resistors cost no line load, but their
+   own edge asymmetry left the lines at 49.3 % at tt_passives_low, so the loop senses the lines themselves.
+
+Common duty loop and the current
+   The line resistors add their static current and charge their own capacitance at the LO rate, and the
+   first-stage branch adds crossover current, so the phase generator draws 3.476 mA at tt against the 3.5 mA
+   row (3.393 mA before the loop). Longer line resistors (400 instead of 200 kOhm) and a 5 uA amplifier tail
+   did not lower it measurably, because the dynamic and static parts trade against each other.
+
+Common duty loop with a low-gain amplifier
+   A standard-threshold pfet mirror sat 0.3 to 0.6 V below the amplifier's output, and the pair's drains then
+   differed enough to leave 5 to 9 mV (0.3 to 0.5 % of duty) at the input. An lvt mirror with 2 um channels
+   holds the mirror near the output's level. With a 0.25 pF integrating capacitor the trim node still moved
+   85 mV between 64 and 90 ns at fast_cold. Without it, the gates of the eight trimmed devices are the
+   integrating capacitance and the trim node moves at most 22 mV in that window at any crossing (phase
+   generator bench, schematic).
+
 
 Benches
 -------

@@ -92,14 +92,28 @@ clock edge and the odd phases the other. Clock duty error and a DC offset betwee
 the odd phases against the even ones, and a common shift of d radians limits HR3 and HR5 to about 2/d. The
 clock port is specified as follows.
 
-| Clock parameter | Limit | Odd-against-even shift at the limit |
+| Clock parameter | Limit | Odd-against-even shift at the limit, uncorrected |
 |---|---|---|
 | duty cycle | 50 +/- 1 % | 5.8 ps |
 | differential DC offset, clkp against clkn | at most 10 mV | 1.3 ps |
 | edges, 20 to 80 % | at most 50 ps | |
 
-Together these take 7 ps of the 23 ps that 30 dB allows. The channel, bandwidth and noise decks drive the clock at
-51 % duty with a 10 mV offset.
+The phase generator absorbs this error of either sign with two loops inside the block:
+
+- A duty-cycle corrector senses the LO lines at rail level. Products of adjacent lines build an image of the
+  clock and one of its complement, an integrating amplifier nulls the difference of their averages, and a
+  50 uA pair against the clock buffer's 200 uA steers the buffer outputs. The correction is clamped by that
+  ratio, so a parked clock still steers every latch. The bench reads at most 1.5 ps (0.23 degrees) of
+  odd-against-even shift at the port's limits, and the row lo_odd_even_shift_sigma holds the corrector's own
+  mismatch to 1 ps sigma over 30 samples.
+- A common duty loop averages the eight lines through matched resistors and sets a trimmed pull-down branch in
+  the first inverter of every driver until the average is vdd/2, so each line is high for 50 % of the period
+  over corners and crossings. In a parked clock four lines are high and the loop has nothing to correct.
+
+Both loops start from preset levels in every transient deck and settle within the first 60 ns. Every deck that
+drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
+-10 mV), reading the worse of the two, the phase generator deck at both signs, and the bandwidth and noise decks
+at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at tt).
 
 ## Running it
 
@@ -121,8 +135,9 @@ make test
 make bench BENCH=channel CORNER=tt
 ```
 
-`make channel` runs the channel deck at typical and prints its figures. `make crossings` runs the block benches at
-the crossing corners outside CI, and doc/crossings.rst holds its results. `make check` runs the tests, prints the
+`make channel` runs the channel deck at typical and prints its figures. Two targets run outside CI:
+`make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results), and
+`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`. `make check` runs the tests, prints the
 open items and then `signoff run signoff/carmix.toml`, which leaves `spec/table.md` and `spec/values.csv` in
 `build/signoff/carmix/`.
 
@@ -154,8 +169,9 @@ two hours, past the 120-minute CI limit.
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
 | benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; blocks.toml lists the schematics, the block benches and their rows for both configurations |
-| carmix/reader.py | reads the channel, bandwidth and noise decks' wrdata files and prints their figures |
-| tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself |
+| carmix/reader.py | reads the channel, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
+| tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit faults |
 | signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
 | crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
 | doc/ | design review, design failures and the crossing results |
+| Makefile | test, bench, channel, check, crossings and mismatch targets |
