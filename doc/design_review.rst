@@ -177,11 +177,10 @@ repairs to the benches and the sign-off made at the same time.
        are a plain wire and open circuits, and only the stability deck sets them.
      - Stability deck. Every other deck runs with the probe at zero.
    * - R5
-     - At the crossing corners the lines' common duty cycle spread from 48.65 % (fast_cold) to 51.39 %
+     - At the crossing corners the lines' common duty cycle spreads from 48.65 % (fast_cold) to 51.39 %
        (slow_hot), 2.7 % against the 2 % window of lo_duty_low and lo_duty_high, because the converter's and
        the first driver stage's edge asymmetries move differently with temperature and process.
      - high
-     - A common duty loop in the phase generator averages the eight lines through matched resistors and sets a
-       trimmed pull-down branch in each driver's first inverter until the average is vdd/2.
-     - Rows lo_duty_low and lo_duty_high at the three corners in CI and at every crossing in ``make
-       crossings`` (doc/crossings.rst).
+     - Open. A common duty loop on the lines' average mended it on the block bench (commit d1413ac) but made
+       the channel deck about ten times slower, so it was removed (doc/failures.rst).
+     - ``make crossings``; the misses stand in ``signoff/pending``.

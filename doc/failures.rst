@@ -159,30 +159,22 @@ Duty cycle at slow and hot
    add 46 ps and then 33 ps to the high time. The driver inverts, so the converter's lag shortens the high time
    and the first inverter's lengthens it. The net shift moves from -1 ps to +40 ps of the 2.31 ns LO period.
    On commit 1ece669, with the corrector and the 90 uA converters, the crossings read 48.65 % at fast_cold,
-   51.39 % at slow_hot and 51.24 % at slow_cold_passives_low, a spread of 2.7 % against the 2 % window, so
-   no fixed sizing could centre it. A common duty loop now averages the eight lines through matched 400 kOhm
-   resistors and sets a trimmed pull-down branch in each driver's first inverter until the average is vdd/2.
-   Three actuators were tried on the phase generator bench at slow_hot, fast_cold and tt_passives_low. Trim
-   current sources on the converter outputs ran out of range at fast_cold, where a pfet source cannot take
-   current away. A starving device in series with the whole first-stage pull-down held the lines at 55 to
-   59 % even fully on. A parallel branch (1 um fixed, 1.6 um trimmed) holds every crossing within 49.85 to
-   50.69 %. Sensing with the corrector's two image averages instead of resistors cost no line load, but their
-   own edge asymmetry left the lines at 49.3 % at tt_passives_low, so the loop senses the lines themselves.
+   51.39 % at slow_hot and 51.24 % at slow_cold_passives_low, a spread of 2.7 % against the 2 % window, so no
+   fixed sizing can centre it. These misses stand in ``signoff/pending``.
 
-Common duty loop and the current
-   The line resistors add their static current and charge their own capacitance at the LO rate, and the
-   first-stage branch adds crossover current, so the phase generator draws 3.476 mA at tt against the 3.5 mA
-   row (3.393 mA before the loop). Longer line resistors (400 instead of 200 kOhm) and a 5 uA amplifier tail
-   did not lower it measurably, because the dynamic and static parts trade against each other.
-
-Common duty loop with a low-gain amplifier
-   A standard-threshold pfet mirror sat 0.3 to 0.6 V below the amplifier's output, and the pair's drains then
-   differed enough to leave 5 to 9 mV (0.3 to 0.5 % of duty) at the input. An lvt mirror with 2 um channels
-   holds the mirror near the output's level. With a 0.25 pF integrating capacitor the trim node still moved
-   85 mV between 64 and 90 ns at fast_cold. Without it, the gates of the eight trimmed devices are the
-   integrating capacitance and the trim node moves at most 22 mV in that window at any crossing (phase
-   generator bench, schematic).
-
+Common duty loop too slow for the channel deck
+   Commit d1413ac added a common duty loop: eight matched 400 kOhm resistors average the lines, and an
+   integrating amplifier sets a trimmed pull-down branch in each driver's first inverter until the average is
+   vdd/2. On the phase generator bench it held every crossing within 49.85 to 50.69 % (``make crossings`` on
+   d1413ac, SIGNOFF PASS) and 3.476 mA at tt against the 3.5 mA row. Three actuators were tried first: trim
+   current sources on the converter outputs ran out of range at fast_cold, a starving device in series with
+   the whole first-stage pull-down held the lines at 55 to 59 % even fully on, and sensing with the
+   corrector's image averages left 49.3 % at tt_passives_low. In the clean-clone CI run of d1413ac, however,
+   each channel point took 2150 to 2220 s of ``Total elapsed time`` and each bandwidth corner about 1350 s,
+   with eight runs side by side, about ten times the 198 to 230 s measured for a channel point before. That
+   puts the sum of CI runs far over 150 minutes, so the loop was taken out again and the phase generator is
+   that of 1ece669. The CI run was stopped before its verdict. The cause of the slowdown was not found; the
+   loop's trim node has no capacitor of its own and is a suspect for small timesteps.
 
 Benches
 -------

@@ -46,6 +46,26 @@ The worst value over the corners and samples is given.
 | hr3_typical_stretch | at least 40 dB | 44.3 dB | tt | met (stretch) |
 | noise_figure_stretch, estimate from .noise | at most 8 dB | 19.2 dB | fast_hot (11.8 dB at tt) | missed (stretch) |
 
+The table above is from commit b5d5924 and has not been redone for the present design. The present design
+(the phase generator with its duty-cycle corrector, the channel deck at both clock signs) is that of commit
+1ece669, whose `bash .ci/run` on a fresh clone ended within 1300 s of wall time with `SIGNOFF OPEN`; its figures
+were not transcribed here.
+
+`make mismatch` ran once, on commit 1ece669 at tt on the schematic, 30 fixed-seed samples, with six other
+simulations sharing the machine:
+
+| Figure | Clock sign | Mean | Sigma | Worst of 30 |
+|---|---|---|---|---|
+| HR3 | 51 %, +10 mV | 43.31 dB | 3.82 dB | 36.84 dB |
+| HR3 | 49 %, -10 mV | 43.79 dB | 3.48 dB | 37.52 dB |
+| HR5 | 51 %, +10 mV | 44.13 dB | 3.80 dB | 38.23 dB |
+| HR5 | 49 %, -10 mV | 43.27 dB | 3.44 dB | 37.69 dB |
+
+The wide-range gain averaged 25.45 dB and the worst power was 17.04 mW. The worst of 30 samples is above the
+35 dB target for both harmonics at both signs. On the phase generator bench of the same commit (30 samples, tt)
+the odd-against-even shift is 0.87 ps sigma (worst 1.77 ps, 0.28 degrees) and the random quad skew 2.09 ps RMS,
+against the 2 ps target.
+
 The rejection rows are specified on the extracted core. The core is not drawn yet, so these are schematic
 figures and the extracted runs stand in `signoff/pending`.
 
@@ -98,7 +118,7 @@ clock port is specified as follows.
 | differential DC offset, clkp against clkn | at most 10 mV | 1.3 ps |
 | edges, 20 to 80 % | at most 50 ps | |
 
-The phase generator absorbs this error of either sign with two loops inside the block:
+The phase generator absorbs this error of either sign with a loop inside the block:
 
 - A duty-cycle corrector senses the LO lines at rail level. Products of adjacent lines build an image of the
   clock and one of its complement, an integrating amplifier nulls the difference of their averages, and a
@@ -106,11 +126,7 @@ The phase generator absorbs this error of either sign with two loops inside the 
   ratio, so a parked clock still steers every latch. The bench reads at most 1.5 ps (0.23 degrees) of
   odd-against-even shift at the port's limits, and the row lo_odd_even_shift_sigma holds the corrector's own
   mismatch to 1 ps sigma over 30 samples.
-- A common duty loop averages the eight lines through matched resistors and sets a trimmed pull-down branch in
-  the first inverter of every driver until the average is vdd/2, so each line is high for 50 % of the period
-  over corners and crossings. In a parked clock four lines are high and the loop has nothing to correct.
-
-Both loops start from preset levels in every transient deck and settle within the first 60 ns. Every deck that
+The corrector starts from preset levels in every transient deck and settles within the first 60 ns. Every deck that
 drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
 -10 mV), reading the worse of the two, the phase generator deck at both signs, and the bandwidth and noise decks
 at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at tt).
@@ -142,6 +158,13 @@ open items and then `signoff run signoff/carmix.toml`, which leaves `spec/table.
 `build/signoff/carmix/`.
 
 ## Simulation cost
+
+The sum of the CI runs' elapsed times has not been measured on the present design with nothing else running.
+A clean-clone CI run of commit 0af7d34 on an idle machine, eight runs side by side, added up to about 53
+minutes of one core (channel 28, bandwidth 13, startup 6, noise 5) with a spec group of 430 s; the channel deck
+has run both clock signs since, which about doubles its share. The CI run of commit d1413ac, whose common duty
+loop was removed afterwards, showed 2150 to 2220 s a channel point (doc/failures.rst) and was stopped. The
+table below is older still and was measured while other simulations shared the machine.
 
 Measured in the same CI run on 8 cores, with eight ngspice runs side by side:
 
