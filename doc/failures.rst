@@ -175,8 +175,9 @@ Common duty loop too slow for the channel deck
    puts the sum of CI runs far over 150 minutes, so the loop was taken out again and the phase generator is
    that of 1ece669. The CI run was stopped before its verdict. The cause of the slowdown was not found; the
    loop's trim node has no capacitor of its own and is a suspect for small timesteps.
-   While the loop was built, its amplifier's inputs were first wired with the wrong sense, and the trim ran to
-   a rail at every corner; swapping the pair's gates fixed it. A standard-threshold pfet mirror then sat 0.3 to
+   While the loop was built, its amplifier's inputs were first wired with the wrong sense: the duty moved away
+   from 50 % (52.2 % at slow_hot) and at fast_cold lo0 rose only 8 times after 64 ns. Swapping the pair's gates
+   fixed it. A standard-threshold pfet mirror then sat 0.3 to
    0.6 V below the amplifier's output and left 5 to 9 mV (0.3 to 0.5 % of duty) at its input; an lvt mirror with
    2 um channels held the mirror near the output's level (phase generator bench, schematic).
 
