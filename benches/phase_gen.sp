@@ -51,8 +51,9 @@ cwire_lo7 lo7 0 30f
 + v(xpg.mid0)={vdd} v(xpg.mid1)=0 v(xpg.mid2)=0 v(xpg.mid3)=0
 + v(xpg.mid4)=0 v(xpg.mid5)={vdd} v(xpg.mid6)={vdd} v(xpg.mid7)={vdd}
 + v(xpg.xcorrect.control)=1.3 v(xpg.xcorrect.mean)={vdd/2} v(xpg.xcorrect.mean_b)={vdd/2}
++ v(xpg.duty_trim)=1.0 v(xpg.xcorrect.line_mean)={vdd/2}
 
-.save v(vdd) i(vsup) v(xpg.xcorrect.control) v(xpg.xcorrect.mean) v(xpg.xcorrect.mean_b) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
+.save v(vdd) i(vsup) v(xpg.duty_trim) v(xpg.xcorrect.control) v(xpg.xcorrect.mean) v(xpg.xcorrect.mean_b) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 
 .control
 set wr_singlescale
@@ -67,6 +68,8 @@ foreach sign 1 -1
   end
   reset
   tran 10p 90n 60n
+  meas tran trim_late find v(xpg.duty_trim) at=89.9n
+  echo "duty_trim_{$side}_v = $&trim_late"
   let supply = v(vdd)
   let isup = i(vsup)
   foreach line 0 1 2 3 4 5 6 7

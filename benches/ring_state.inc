@@ -5,6 +5,7 @@
 + v(xdut.xpg.mid7)={vdd} v(xdut.xpg.mid0)={vdd} v(xdut.xpg.mid1)={vdd} v(xdut.xpg.mid2)={vdd}
 + v(xdut.xpg.mid3)=0 v(xdut.xpg.mid4)=0 v(xdut.xpg.mid5)=0 v(xdut.xpg.mid6)=0
 + v(xdut.xpg.xcorrect.control)=1.3 v(xdut.xpg.xcorrect.mean)={vdd/2} v(xdut.xpg.xcorrect.mean_b)={vdd/2}
++ v(xdut.xpg.duty_trim)=1.0 v(xdut.xpg.xcorrect.line_mean)={vdd/2}
 .nodeset v(xdut.xpg.q1)={vdd} v(xdut.xpg.q1b)={vdd-0.5} v(xdut.xpg.q2)={vdd} v(xdut.xpg.q2b)={vdd-0.5}
 + v(xdut.xpg.q3)={vdd} v(xdut.xpg.q3b)={vdd-0.5} v(xdut.xpg.q4)={vdd-0.5} v(xdut.xpg.q4b)={vdd}
 + v(xdut.xpg.clk)={vdd-0.37} v(xdut.xpg.clkb)={vdd-0.82}

@@ -14,7 +14,7 @@ XRclkb clk_top clkb vss sky130_fd_pr__res_high_po w=0.69 l=3.67 $ matched to XRc
 XRshift vdd clk_top vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1.0 kOhm, about 0.3 V of shift with the corrector's 50 uA
 
 * duty-cycle corrector
-Xcorrect vdd vss ib_pg clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 phase_gen_corrector
+Xcorrect vdd vss ib_pg clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 duty_trim phase_gen_corrector
 
 * twisted ring
 * Latches 1 and 3 track while clk is high, so a static clock (clkp high) parks
@@ -37,14 +37,14 @@ Xconvert6 vdd vss q3 q3b ib_pg cmos6 phase_gen_converter
 Xconvert7 vdd vss q4 q4b ib_pg cmos7 phase_gen_converter
 
 * drivers
-Xdrive0 vdd vss cmos0 mid0 lo0 phase_gen_driver
-Xdrive1 vdd vss cmos1 mid1 lo1 phase_gen_driver
-Xdrive2 vdd vss cmos2 mid2 lo2 phase_gen_driver
-Xdrive3 vdd vss cmos3 mid3 lo3 phase_gen_driver
-Xdrive4 vdd vss cmos4 mid4 lo4 phase_gen_driver
-Xdrive5 vdd vss cmos5 mid5 lo5 phase_gen_driver
-Xdrive6 vdd vss cmos6 mid6 lo6 phase_gen_driver
-Xdrive7 vdd vss cmos7 mid7 lo7 phase_gen_driver
+Xdrive0 vdd vss cmos0 duty_trim mid0 lo0 phase_gen_driver
+Xdrive1 vdd vss cmos1 duty_trim mid1 lo1 phase_gen_driver
+Xdrive2 vdd vss cmos2 duty_trim mid2 lo2 phase_gen_driver
+Xdrive3 vdd vss cmos3 duty_trim mid3 lo3 phase_gen_driver
+Xdrive4 vdd vss cmos4 duty_trim mid4 lo4 phase_gen_driver
+Xdrive5 vdd vss cmos5 duty_trim mid5 lo5 phase_gen_driver
+Xdrive6 vdd vss cmos6 duty_trim mid6 lo6 phase_gen_driver
+Xdrive7 vdd vss cmos7 duty_trim mid7 lo7 phase_gen_driver
 
 * complementary lines cross together
 * Each coupler ties the first-stage outputs of a line and its complement. The
@@ -55,7 +55,7 @@ Xcouple2 vdd vss mid2 mid6 phase_gen_coupler
 Xcouple3 vdd vss mid3 mid7 phase_gen_coupler
 .ends phase_gen
 
-.subckt phase_gen_corrector vdd vss bias clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+.subckt phase_gen_corrector vdd vss bias clkp clkn clk clkb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 duty_trim
 
 * clock image
 * Product k of adjacent lines is high from the rise of lo_k to the rise of
@@ -114,6 +114,33 @@ XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 a
 XMload control mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ matched to XMdiode
 XCint control vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, settles within 60 ns
 
+* common duty cycle
+* Eight matched resistors average the lines into line_mean, which sits at d
+* vdd for a duty cycle d, with ripple only at the edges because four lines are
+* high at any time. An integrating amplifier sets the trimmed pull-down
+* branch of every driver's first inverter until line_mean matches vdd/2 from a
+* divider of the same resistor type, so the lines' duty cycle holds 50 % over
+* corners and crossings. In a parked
+* clock four lines are high, both sides sit at vdd/2 and the trim rests where
+* the amplifier's offset leaves it.
+XRsum0 lo0 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ 400 kOhm, 1.1 uA from a high line, alike on every line
+XRsum1 lo1 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum2 lo2 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum3 lo3 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum4 lo4 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum5 lo5 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum6 lo6 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRsum7 lo7 line_mean vss sky130_fd_pr__res_high_po w=0.35 l=360 $ matched to XRsum0
+XRhalf1 vdd half_top vss sky130_fd_pr__res_high_po w=0.35 l=180 $ four 200 kOhm in series, 2.2 uA
+XRhalf2 half_top duty_half vss sky130_fd_pr__res_high_po w=0.35 l=180 $ matched to XRhalf1
+XRhalf3 duty_half half_bottom vss sky130_fd_pr__res_high_po w=0.35 l=180 $ matched to XRhalf1
+XRhalf4 half_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ matched to XRhalf1
+XMdtail duty_tail bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA, a quarter of a reference unit
+XMdsense duty_mirror line_mean duty_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode side, so a high line_mean raises the trim and strengthens the drivers' pull-down; 4 um2, about 6 mV of offset sigma, 0.3 % of duty
+XMdhalf duty_trim duty_half duty_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMdsense
+XMddiode duty_mirror duty_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt holds the mirror near the trim's level, so both sides of the pair see alike drains; long for gain
+XMdload duty_trim duty_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMddiode
+
 * clock common mode
 XRcmp clkp clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kOhm, no load on the 50 ohm port
 XRcmn clkn clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to XRcmp
@@ -147,8 +174,10 @@ XMdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as
 XMmirror out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=3 ad=0.957 as=0.957 pd=7.76 ps=7.76 $ 1:1.1 leaves little skew from mirror mismatch and centres the duty cycle at 90 uA
 .ends phase_gen_converter
 
-.subckt phase_gen_driver vdd vss in mid out
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.6 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ weak long nfet raises the threshold to about 0.94 V, which centres the duty cycle, and the length narrows its spread over corners
+.subckt phase_gen_driver vdd vss in trim mid out
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak long nfet raises the threshold near 1 V and sets the duty cycle with the trimmed branch; the length narrows its spread over corners
+XMn1b mid in trimmed vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ the branch that the duty loop sets
+XMtrim trimmed trim vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ a higher trim strengthens the pull-down and lowers the line's duty cycle; 1 um2 moves an edge well under 1 ps
 XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ sets the threshold with XMn1
 XMn2 pre mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ fanout near 3, widened with XMn3 to keep the rise below 61.7 ps at slow_cold
 XMp2 pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=5 ad=3.19 as=3.19 pd=24.9 ps=24.9 $ fanout near 3 toward the output stage
