@@ -3,13 +3,15 @@ carmix channel: conversion gain, harmonic rejection and power
 .include ring_state.inc
 vsup vdd 0 {vdd}
 
-.save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(rfn) v(vdd) i(vsup) v(xdut.xpg.xcorrect.control)
+.save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(rfn) v(vdd) i(vsup) v(xdut.xpg.xcorrect.control) v(xdut.xpg.duty_trim)
 + v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
+* whole channel, no tone, each clock sign from t=0: supply power, and the LO lines for the replayed runs
+alterparam tone_amp=0
 foreach sign 1 -1
   alterparam clock_sign=$sign
   if $sign > 0
@@ -17,34 +19,18 @@ foreach sign 1 -1
   else
     set side = neg
   end
-
-  alterparam tone_amp=0
   reset
-  tran 10p 200n 150n
-  let vi = v(outip)-v(outin)
-  let vq = v(outqp)-v(outqn)
-  let vin = v(rfp)-v(rfn)
+  tran 10p 200n
   let psup = -v(vdd)*i(vsup)
-  wrdata channel_{$side}_none.txt vi vq vin psup
+  let duty_trim = v(xdut.xpg.duty_trim)
+  wrdata channel_{$side}_full.txt psup duty_trim
+  unset wr_vecnames
+  wrdata lo_{$side}.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+  set wr_vecnames
   destroy all
-
-  alterparam tone_amp=10m
-  foreach harmonic 1 3 5
-    foreach phase 0 90
-      alterparam tone_h=$harmonic
-      alterparam tone_ph=$phase
-      reset
-      tran 10p 200n 150n
-      let vi = v(outip)-v(outin)
-      let vq = v(outqp)-v(outqn)
-      let vin = v(rfp)-v(rfn)
-      wrdata channel_{$side}_h{$harmonic}_{$phase}.txt vi vq vin
-      destroy all
-    end
-  end
 end
 
-* parked transimpedance, both ranges
+* parked transimpedance, both ranges, whole channel
 alterparam park_r=20k
 foreach range 0 1
   alterparam narrow=$range
@@ -71,6 +57,57 @@ foreach range 0 1
   let zq = mag(v(outqp)-v(outqn))
   wrdata channel_zt_{$range}.txt zi zq
   destroy all
+end
+
+* The replayed channel is a second circuit, loaded now and kept to the end: this deck's own corner lines
+* (run.sp up to its cells), then benches/channel_replay.inc. Its LO source reads lo_replay.txt, a copy of
+* one clock sign's record, again at every reset. Each replayed file carries mark, from a node that only
+* the replayed circuit holds, and the whole channel's files carry duty_trim; the reader refuses a file
+* without its own. ngspice lowers trtol to 1 in a circuit with XSPICE devices; xtrtol keeps the default 7
+* of the whole channel, whose step the 10 ps cap holds anyway.
+set xtrtol = 7
+shell cp lo_pos.txt lo_replay.txt
+shell cp run.sp replay_head.inc
+shell sed -i /^.include.cells.spice/q replay_head.inc
+circbyline * carmix channel with its phase generator replayed
+circbyline .include replay_head.inc
+circbyline .include benches/channel_replay.inc
+* the closing card is spelled through a variable, so that the deck holds no second end card
+set card = end
+circbyline .$card
+
+foreach sign 1 -1
+  if $sign > 0
+    set side = pos
+  else
+    set side = neg
+  end
+  shell cp lo_{$side}.txt lo_replay.txt
+  alterparam tone_amp=0
+  reset
+  tran 10p 200n 150n
+  let vi = v(outip)-v(outin)
+  let vq = v(outqp)-v(outqn)
+  let vin = v(rfp)-v(rfn)
+  let mark = v(replay_mark)
+  wrdata channel_{$side}_none.txt vi vq vin mark
+  destroy all
+
+  alterparam tone_amp=10m
+  foreach harmonic 1 3 5
+    foreach phase 0 90
+      alterparam tone_h=$harmonic
+      alterparam tone_ph=$phase
+      reset
+      tran 10p 200n 150n
+      let vi = v(outip)-v(outin)
+      let vq = v(outqp)-v(outqn)
+      let vin = v(rfp)-v(rfn)
+      let mark = v(replay_mark)
+      wrdata channel_{$side}_h{$harmonic}_{$phase}.txt vi vq vin mark
+      destroy all
+    end
+  end
 end
 rusage
 .endc

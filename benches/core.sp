@@ -122,5 +122,6 @@ let gm_unit_ms = mag(gim45 + gi0 + gip45 + gq45 + gq90 + gq135)/34*1e3
 echo "centre_ratio_err_pct = $&centre_ratio_err_pct"
 echo "iq_mismatch_pct = $&iq_mismatch_pct"
 echo "gm_unit_ms = $&gm_unit_ms"
+rusage
 .endc
 .end

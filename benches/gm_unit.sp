@@ -71,5 +71,6 @@ echo "gm_unit_ms = $&gm_unit_ms"
 echo "gm_path_ms = $&gm_path_ms"
 echo "cgate_pf = $&cgate_pf"
 echo "in_div = $&in_div"
+rusage
 .endc
 .end

@@ -61,5 +61,6 @@ noise v(outip,outin) vrf lin 1 1meg 1meg
 let onoise = onoise_spectrum
 wrdata noise_bb.txt onoise
 destroy all
+rusage
 .endc
 .end

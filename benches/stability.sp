@@ -82,5 +82,6 @@ end
 let pm_dm_deg = $pm_0
 let pm_cm_deg = $pm_1
 print pm_dm_deg pm_cm_deg
+rusage
 .endc
 .end

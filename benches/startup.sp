@@ -34,5 +34,6 @@ foreach start 0 1
   end
   destroy all
 end
+rusage
 .endc
 .end

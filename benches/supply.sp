@@ -36,5 +36,6 @@ if psr_q_db < psr_i_db
   let psr_db = psr_q_db
 end
 print psr_i_db psr_q_db psr_db
+rusage
 .endc
 .end

@@ -188,5 +188,6 @@ if abs($cm_end_1 - 0.6) > abs(cm_worst - 0.6)
   let cm_worst = $cm_end_1
 end
 echo "vcm_out_recover_v = $&cm_worst"
+rusage
 .endc
 .end

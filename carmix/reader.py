@@ -97,16 +97,20 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
-def settled(folder, stem, runs):
-    """Per run: settled I and Q outputs less the no-tone run, and the input tone's amplitude."""
-    base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq"))
+def settled(folder, stem, runs, marks=()):
+    """Per run: settled I and Q outputs less the no-tone run, and the input tone's amplitude.
+
+    marks names columns that every file of these runs must hold, such as the channel deck's mark of its
+    replayed circuit; a file without them was written from the wrong circuit.
+    """
+    base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq") + tuple(marks))
     start, end = window(base["time"])
     offset_i = average(base["time"], base["vi"], start, end)
     offset_q = average(base["time"], base["vq"], start, end)
     found = {}
     for run in runs:
         harmonic = int(run.split("_")[0][1:])
-        table = load(Path(folder) / f"{stem}_{run}.txt", ("time", "vi", "vq", "vin"))
+        table = load(Path(folder) / f"{stem}_{run}.txt", ("time", "vi", "vq", "vin") + tuple(marks))
         start, end = window(table["time"])
         if abs(end - base["time"][-1]) > 1e-12:
             raise ReadError(f"{stem}_{run} ends at {end:.4g} s and the no-tone run at {base['time'][-1]:.4g} s")
@@ -142,10 +146,11 @@ def check_sense(found):
 
 def channel_sign(folder, stem):
     """Gain, rejection and power of the channel deck's runs at one sign of the clock port's error."""
-    found = settled(folder, stem, CHANNEL_RUNS[1:])
+    found = settled(folder, stem, CHANNEL_RUNS[1:], marks=("mark",))
     check_sense(found)
     gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
-    supply = load(Path(folder) / f"{stem}_none.txt", ("time", "psup"))
+    # power from the run of the whole channel; the no-tone and tone runs replay its LO lines
+    supply = load(Path(folder) / f"{stem}_full.txt", ("time", "psup", "duty_trim"))
     start, end = window(supply["time"])
     return {
         "wide": [db(gain) for gain in gains["h1"]],
@@ -187,7 +192,7 @@ def transimpedance_ratio(folder):
 
 def offset_gain(folder, run, offset):
     """Each path's amplitude at a baseband offset per volt of input, over the last whole offset periods."""
-    table = load(Path(folder) / f"bandwidth_{run}.txt", ("time", "vi", "vq", "vin"))
+    table = load(Path(folder) / f"bandwidth_{run}.txt", ("time", "vi", "vq", "vin", "mark"))
     periods = int(math.floor((table["time"][-1] - table["time"][0]) * offset))
     if periods < 1:
         raise ReadError(f"bandwidth_{run} holds less than one period of its {offset / 1e6:g} MHz offset")
@@ -214,7 +219,7 @@ def corner_frequency(points):
 
 
 def bandwidth(folder):
-    found = settled(folder, "bandwidth", ("h1_0", "h1_90"))
+    found = settled(folder, "bandwidth", ("h1_0", "h1_90"), marks=("mark",))
     check_sense(found)
     settled_gain = path_gains(found, "h1")
     curves = [[(0.0, 0.0)], [(0.0, 0.0)]]

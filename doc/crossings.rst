@@ -49,12 +49,11 @@ Results
 Every figure comes from the schematic (every block as transistors, estimated wire loads, no extracted layout) and
 was made by one run of ``make crossings``, that is ``signoff run crossings/crossings.toml -j 2``, on the working
 tree that became commit d1413ac, with no mismatch samples. It ended ``SIGNOFF PASS``. Where a row covers both
-ranges or both ramps, each crossing shows the worse one. That commit's phase generator carried a common duty
-loop that was removed afterwards because it slowed the channel deck about ten times (``doc/failures.rst``), so
-the lo_ rows below are not those of the present phase generator. The present phase generator is that of commit
-1ece669, whose ``make crossings`` run missed lo_duty_low at fast_cold (48.65 %) and lo_duty_high at slow_hot
-(51.39 %) and slow_cold_passives_low (51.24 %) and met its other lo_ rows. Its full table was not kept. The
-other blocks are the same in both commits.
+ranges or both ramps, each crossing shows the worse one. The circuits and block benches of that commit are those
+of the present design: its common duty loop was taken out in commit 0873e6c on a wrong reading of the channel
+deck's cost and put back in commit 531386e (``doc/failures.rst``). Without the loop, ``make crossings`` on commit
+1ece669 missed lo_duty_low at fast_cold (48.65 %) and lo_duty_high at slow_hot (51.39 %) and
+slow_cold_passives_low (51.24 %); its full table was not kept.
 
 .. csv-table::
    :header: Row, Limit, slow_hot, fast_hot_1v7, fast_cold, sf, fs, tt_passives_high, tt_passives_low, slow_cold_passives_low, fast_hot_passives_high, Worst, Where, Status
@@ -78,8 +77,7 @@ other blocks are the same in both commits.
    phase_margin_cm, at least 55 deg, 76.7, 81.1, 78.7, 77.2, 79.1, 79.7, 75.0, 73.2, 81.7, 73.2, slow_cold_passives_low narrow=0, met
    supply_rejection, at least 40 dB, 237, 235, 238, 237, 234, 239, 239, 237, 240, 234, fs narrow=1, met
 
-Every row is met at every crossing in this run. With the present phase generator the three duty misses above
-stand in ``signoff/pending``.
+Every row is met at every crossing in this run.
 
 The smallest margins elsewhere are in the TIA common-mode loop (73.2 degrees at slow_cold_passives_low, wide
 range), in the unit transconductance at fast_hot_passives_high (0.865 mS), where the high res_high_po value

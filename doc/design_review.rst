@@ -181,6 +181,8 @@ repairs to the benches and the sign-off made at the same time.
        (slow_hot), 2.7 % against the 2 % window of lo_duty_low and lo_duty_high, because the converter's and
        the first driver stage's edge asymmetries move differently with temperature and process.
      - high
-     - Open. A common duty loop on the lines' average mended it on the block bench (commit d1413ac) but made
-       the channel deck about ten times slower, so it was removed (doc/failures.rst).
-     - ``make crossings``; the misses stand in ``signoff/pending``.
+     - Fixed. A common duty loop averages the eight lines through matched resistors and trims the pull-down
+       of every driver's first inverter until the average is vdd/2 (commit d1413ac). It was taken out once on
+       a wrong reading of the channel deck's cost and restored in commit 531386e (doc/failures.rst).
+     - ``make crossings`` on the circuits of d1413ac: 49.85 to 50.69 % at every crossing (doc/crossings.rst);
+       rows lo_duty_low and lo_duty_high at the locked corners in CI.

@@ -160,21 +160,26 @@ Duty cycle at slow and hot
    and the first inverter's lengthens it. The net shift moves from -1 ps to +40 ps of the 2.31 ns LO period.
    On commit 1ece669, with the corrector and the 90 uA converters, the crossings read 48.65 % at fast_cold,
    51.39 % at slow_hot and 51.24 % at slow_cold_passives_low, a spread of 2.7 % against the 2 % window, so no
-   fixed sizing can centre it. These misses stand in ``signoff/pending``.
+   fixed sizing can centre it. The common duty loop below mends them.
 
-Common duty loop too slow for the channel deck
+Common duty loop blamed for the channel deck's cost
    Commit d1413ac added a common duty loop: eight matched 400 kOhm resistors average the lines, and an
    integrating amplifier sets a trimmed pull-down branch in each driver's first inverter until the average is
    vdd/2. On the phase generator bench it held every crossing within 49.85 to 50.69 % (``make crossings`` on
    d1413ac, SIGNOFF PASS) and 3.476 mA at tt against the 3.5 mA row. Three actuators were tried first: trim
    current sources on the converter outputs ran out of range at fast_cold, a starving device in series with
    the whole first-stage pull-down held the lines at 55 to 59 % even fully on, and sensing with the
-   corrector's image averages left 49.3 % at tt_passives_low. In the clean-clone CI run of d1413ac, however,
-   each channel point took 2150 to 2220 s of ``Total elapsed time`` and each bandwidth corner about 1350 s,
-   with eight runs side by side, about ten times the 198 to 230 s measured for a channel point before. That
-   puts the sum of CI runs far over 150 minutes, so the loop was taken out again and the phase generator is
-   that of 1ece669. The CI run was stopped before its verdict. The cause of the slowdown was not found; the
-   loop's trim node has no capacitor of its own and is a suspect for small timesteps.
+   corrector's image averages left 49.3 % at tt_passives_low. In a clean-clone CI run of d1413ac each channel
+   point took 2150 to 2220 s of ``Total elapsed time``, and the loop was taken out (commit 0873e6c) on the
+   belief that it had slowed the deck about ten times against the 198 to 230 s of a channel point of commit
+   0af7d34. That comparison was wrong. The channel deck had doubled to fourteen transients when it took both
+   clock signs, the phase generator had gained its duty-cycle corrector, and the CI run was not measured
+   alone. The present phase generator restores the loop.
+   Measured since, on the channel deck's first transient (no tone, 51 % and +10 mV, 200 ns, tt, schematic),
+   run side by side with and without the loop and with one to three other simulations on the machine: 69.6 s
+   with the loop and 67.2 s without it. A whole channel point at tt without the loop took 790.8 s
+   (``signoff sim signoff/carmix.toml channel --corner tt`` on the circuits of commit 1ece669, three to six other
+   runs beside it).
    While the loop was built, its amplifier's inputs were first wired with the wrong sense: the duty moved away
    from 50 % (52.2 % at slow_hot) and at fast_cold lo0 rose only 8 times after 64 ns. Swapping the pair's gates
    fixed it. A standard-threshold pfet mirror then sat 0.3 to
@@ -184,12 +189,40 @@ Common duty loop too slow for the channel deck
 Benches
 -------
 
+Channel deck over the simulation budget
+   The clean-clone CI run of commit 531386e, eight runs side by side and nothing else on the machine, added up
+   to about 194 minutes of ``Total elapsed time`` against 150: channel 126 minutes (eight points of 943 to
+   976 s), bandwidth 28, phase_gen 20, startup 10, noise 9 (``tools/cost.py``; the block decks, which printed no
+   elapsed time then, were timed from their deck and log files). Each of the channel deck's fourteen 200 ns
+   transients simulated the phase generator, 192 of the channel's 309 transistors, at about 3.4 Newton
+   iterations on each of 23,908 timepoints. Three cheaper readings were tried on the channel deck at tt and
+   refused. Reading the harmonic runs over an earlier window (83 to 120 ns, the LO run read over the same
+   window) moved the third-harmonic response 36 % against the LO response, because the corrector and the
+   ring are still settling in the first 64 ns and the baseband remembers it. A 25 ps or 50 ps timestep cap
+   moved it by 4 to 8 dB (see below). Looser ``reltol``, ``abstol`` and ``vntol`` saved 4 % of the
+   iterations; ``method=gear`` was slower; ``bypass=1`` turned the third-harmonic response's sign.
+   The tone never reaches the phase generator, whose supply is the ideal vdd source, so its LO lines are the
+   same in every run of one clock sign. The channel and bandwidth decks now run the whole channel once for each
+   clock sign with no tone, record its eight LO lines from t=0, and run their no-tone and tone transients on
+   a second circuit in which a file source drives those lines into the core (benches/channel_replay.inc,
+   checked against circuits/carmix.spice by tests/test_replay.py). A replayed 200 ns transient costs about
+   14.5 s against about 55 s. At tt on the schematic, with the loop, the replayed deck read the same gain
+   (25.474 dB), and rejections 0.4 to 0.9 dB from the whole-channel deck: HR3 49.57 against 48.99 dB and
+   HR5 47.33 against 47.72 dB at 51 % and +10 mV, HR3 50.98 against 51.84 dB and HR5 46.11 against 45.64 dB
+   at 49 % and -10 mV (``signoff sim`` on the working tree against the CI run of 531386e). That is the size of
+   the step-size error found below (0.5 dB between 5 ps and 10 ps caps). The channel point took 342 s alone.
+
 Saved vectors lost on reset
    A ``save`` command in a control block is forgotten after ``reset``, so later runs saved every node. The
    decks use ``.save`` lines.
 
 Timestep capped by the print step
-   ``tran 2p`` capped the timestep and cost 3.5 times the points of ``tran 10p``. The decks use 10 ps.
+   ``tran 2p`` capped the timestep and cost 3.5 times the points of ``tran 10p``. The decks use 10 ps, and that
+   cap also sets their accuracy. On the channel deck at tt (51 % and +10 mV, schematic, 0 degree tones, read
+   over the last 48.5 ns), a 25 ps cap cut the time of a transient by a third but moved the third-harmonic
+   response from 0.619 mV to 1.026 mV and the fifth from 0.610 mV to 0.257 mV; a 50 ps cap moved them to
+   1.44 mV and 2.31 mV. A 5 ps cap left them at 0.587 mV and 0.643 mV, within 0.5 dB of 10 ps, for 1.7 times
+   the time. The LO response was 0.185 V in every case. The decks keep the 10 ps cap.
 
 Noise deck with no data
    ``.save`` lines restrict ``.noise`` as well, so the first noise runs saved nothing. The noise deck saves all

@@ -214,3 +214,32 @@ def test_phase_files_missing_or_garbled_fail(tmp_path):
     shutil.copy(CASES / "garbled_run.txt", tmp_path / "phase_gen_neg.txt")
     with pytest.raises(reader.ReadError):
         reader.phase_gen(tmp_path)
+
+
+def _drop_column(path, name):
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, each in enumerate(header) if each != name]
+    rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_run_from_the_whole_channel_where_the_replay_belongs_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    _drop_column(tmp_path / "channel_pos_h3_0.txt", "mark")
+    with pytest.raises(reader.ReadError, match="lacks"):
+        reader.channel(tmp_path)
+
+
+def test_power_from_the_replayed_circuit_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    _drop_column(tmp_path / "channel_neg_full.txt", "duty_trim")
+    with pytest.raises(reader.ReadError, match="lacks"):
+        reader.channel(tmp_path)
+
+
+def test_bandwidth_run_from_the_whole_channel_fails(tmp_path):
+    synthetic.bandwidth_folder(tmp_path)
+    _drop_column(tmp_path / "bandwidth_off2.txt", "mark")
+    with pytest.raises(reader.ReadError, match="lacks"):
+        reader.bandwidth(tmp_path)

@@ -44,12 +44,16 @@ def channel_run(path, harmonic=0, phase=0.0, amplitude=0.01, gain_i=20.0, gain_q
         level_i = level_q = 0.0
         tone = numpy.zeros_like(time)
     vi, vq = _outputs(time, level_i, level_q)
-    _write(path, {"time": time, "vi": vi, "vq": vq, "vin": tone, "psup": numpy.full_like(time, power)})
+    # mark stands for the replayed circuit's marker node and duty_trim for the whole channel's trim node
+    _write(path, {"time": time, "vi": vi, "vq": vq, "vin": tone, "psup": numpy.full_like(time, power),
+                  "mark": numpy.ones_like(time), "duty_trim": numpy.full_like(time, 1.0)})
 
 
 def runs(folder, stem, gain_i=20.0, gain_q=20.0, hr3=(0.2, 0.2), hr5=(0.1, 0.1), sense=-1, sense3=1, power=15e-3):
-    """The seven transients of one clock sign: no tone, then the LO, 3LO and 5LO at 0 and 90 degrees."""
-    channel_run(folder / f"{stem}_none.txt", power=power)
+    """The runs of one clock sign: the whole channel with no tone, then with the LO replayed no tone and the LO,
+    3LO and 5LO at 0 and 90 degrees."""
+    channel_run(folder / f"{stem}_full.txt", power=power)
+    channel_run(folder / f"{stem}_none.txt", power=0.0)
     for phase in (0, 90):
         channel_run(folder / f"{stem}_h1_{phase}.txt", 1, phase, gain_i=gain_i, gain_q=gain_q, sense=sense, power=power)
         channel_run(folder / f"{stem}_h3_{phase}.txt", 3, phase + 17, gain_i=hr3[0], gain_q=hr3[1], sense=sense3)
@@ -80,7 +84,7 @@ def bandwidth_folder(folder, corner_hz=(4e6, 4e6), gain=20.0, amplitude=0.01):
         _write(folder / f"bandwidth_off{index}.txt", {
             "time": time, "vi": vi + levels[0] * amplitude * numpy.cos(beat + 0.3),
             "vq": vq - levels[1] * amplitude * numpy.sin(beat + 0.3),
-            "vin": amplitude * numpy.sin(2 * math.pi * (LO_HZ + offset) * time)})
+            "vin": amplitude * numpy.sin(2 * math.pi * (LO_HZ + offset) * time), "mark": numpy.ones_like(time)})
 
 
 def phase_run(path, shift=0.0, quads=(0.0, 0.0, 0.0, 0.0), duty=0.5, order=tuple(range(8)), supply=1.8,
