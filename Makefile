@@ -4,7 +4,7 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch pending clean
+.PHONY: test channel bench check crossings mismatch cost pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,10 @@ crossings:
 # 30-sample channel run at typical, outside CI
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
+# sum of the ngspice runs' elapsed times of the last sign-off run
+cost:
+	$(PYTHON) tools/cost.py build/signoff/carmix
 
 clean:
 	rm -rf build

@@ -23,7 +23,9 @@ foreach sign 1 -1
   tran 10p 200n
   let psup = -v(vdd)*i(vsup)
   let duty_trim = v(xdut.xpg.duty_trim)
-  wrdata channel_{$side}_full.txt psup duty_trim
+  let vi = v(outip)-v(outin)
+  let vq = v(outqp)-v(outqn)
+  wrdata channel_{$side}_full.txt psup duty_trim vi vq
   unset wr_vecnames
   wrdata lo_{$side}.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
   set wr_vecnames

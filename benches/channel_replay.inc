@@ -5,10 +5,10 @@
 * run.sp, and runs its no-tone and tone transients on it. The tone does not reach the phase generator, whose
 * supply is the ideal vdd source, so its LO lines are the same in every run of one clock sign. The replayed
 * runs simulate the bias, gm network, core and TIAs at every timepoint and leave out the phase generator's
-* 192 transistors. Mismatch samples draw the replayed circuit's devices anew from the same seed, so a
-* sample's core and TIAs differ from those of its whole-channel run; each replayed run is subtracted only from
-* the replayed no-tone run. The instances of carmix_lo_replay are those of circuits/carmix.spice less xpg, in
-* the same order (tests/test_replay.py compares them).
+* 192 transistors. The instances of carmix_lo_replay are those of circuits/carmix.spice less xpg, in the same
+* order, and the reference diode takes xpg's place at the end, so a mismatch sample draws the same values for
+* every device that the two circuits share (tests/test_replay.py compares the order; the channel deck prints
+* the difference of the two circuits' no-tone outputs).
 .subckt carmix_lo_replay vdd vss rfp rfn range outip outin outqp outqn params: lg_v=0 lg_i=0 lg_cm=0
 xbias vdd vss vddgm vcm ib_tiai ib_tiaq ib_pg bias
 
@@ -21,15 +21,14 @@ xcore vddgm vss gp gn vtrip
 + sim45p sim45n si0p si0n sip45p sip45n sq45p sq45n sq90p sq90n sq135p sq135n
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bbip bbin bbqp bbqn hr_core
 
+xtiai vdd vss bbip bbin outip outin vcm range ib_tiai tia lg_v={lg_v} lg_i={lg_i} lg_cm={lg_cm}
+xtiaq vdd vss bbqp bbqn outqp outqn vcm range ib_tiaq tia lg_v={lg_v} lg_i={lg_i} lg_cm={lg_cm}
 * the phase generator's reference diode, the only dc load of ib_pg, copied from circuits/phase_gen.spice
 XMpgref ib_pg ib_pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the recorded LO lines, interpolated between the recorded timepoints
 alo %vd([lo0 vss lo1 vss lo2 vss lo3 vss lo4 vss lo5 vss lo6 vss lo7 vss]) lo_record
 .model lo_record filesource (file="lo_replay.txt" amploffset=[0 0 0 0 0 0 0 0]
 + amplscale=[1 1 1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
-
-xtiai vdd vss bbip bbin outip outin vcm range ib_tiai tia lg_v={lg_v} lg_i={lg_i} lg_cm={lg_cm}
-xtiaq vdd vss bbqp bbqn outqp outqn vcm range ib_tiaq tia lg_v={lg_v} lg_i={lg_i} lg_cm={lg_cm}
 .ends carmix_lo_replay
 
 .include channel_sources.inc

@@ -150,9 +150,18 @@ def channel_sign(folder, stem):
     check_sense(found)
     gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
     # power from the run of the whole channel; the no-tone and tone runs replay its LO lines
-    supply = load(Path(folder) / f"{stem}_full.txt", ("time", "psup", "duty_trim"))
+    supply = load(Path(folder) / f"{stem}_full.txt", ("time", "psup", "duty_trim", "vi", "vq"))
     start, end = window(supply["time"])
+    replayed = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq"))
+    replayed_start, replayed_end = window(replayed["time"])
+    if abs(end - replayed_end) > 1e-12:
+        raise ReadError(f"{stem}_full ends at {end:.4g} s and the replayed no-tone run at {replayed_end:.4g} s")
+    # the no-tone outputs of the whole channel against those of the replayed one, over the same window
+    replay_offset = max(abs(average(supply["time"], supply[path], start, end)
+                            - average(replayed["time"], replayed[path], replayed_start, replayed_end))
+                        for path in ("vi", "vq"))
     return {
+        "replay_offset_mv": 1e3 * replay_offset,
         "wide": [db(gain) for gain in gains["h1"]],
         "hr3": [db(main / third) for main, third in zip(gains["h1"], gains["h3"])],
         "hr5": [db(main / fifth) for main, fifth in zip(gains["h1"], gains["h5"])],
@@ -178,6 +187,7 @@ def channel(folder):
     ratio = transimpedance_ratio(folder)
     figures["cg_narrow_db"] = worst(gain + db(each) for gain, each in zip((wide_i, wide_q), ratio))
     figures["power_mw"] = worst((each["power_mw"] for each in signs.values()), lowest=False)
+    figures["replay_offset_mv"] = worst((each["replay_offset_mv"] for each in signs.values()), lowest=False)
     return figures
 
 

@@ -243,3 +243,11 @@ def test_bandwidth_run_from_the_whole_channel_fails(tmp_path):
     _drop_column(tmp_path / "bandwidth_off2.txt", "mark")
     with pytest.raises(reader.ReadError, match="lacks"):
         reader.bandwidth(tmp_path)
+
+
+def test_replay_offset_compares_the_two_no_tone_runs(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    assert reader.channel(tmp_path)["replay_offset_mv"] == pytest.approx(0.0, abs=1e-6)
+    _drop_column(tmp_path / "channel_pos_full.txt", "vi")
+    with pytest.raises(reader.ReadError, match="lacks"):
+        reader.channel(tmp_path)

@@ -29,6 +29,9 @@ def test_replayed_channel_is_the_top_level_less_the_phase_generator():
     found = [card for card in replay if not card.startswith("XMpgref ")]
     assert found == expected
     assert len(top) == len(expected) + 1
+    # the replaced instance and its stand-in come last, so the shared devices draw the same mismatch
+    assert top[-1].startswith("xpg ")
+    assert replay[-1].startswith("XMpgref ")
 
 
 def test_replayed_reference_diode_is_the_phase_generators():

@@ -122,12 +122,23 @@ The phase generator absorbs this error of either sign with a duty-cycle correcto
 the LO lines at rail level: products of adjacent lines build an image of the clock and one of its complement,
 an integrating amplifier nulls the difference of their averages, and a 50 uA pair against the clock buffer's
 200 uA steers the buffer outputs. The correction is clamped by that ratio, so a parked clock still steers every
-latch. The bench reads at most 1.5 ps (0.23 degrees) of odd-against-even shift at the port's limits, and the
+latch. A common duty loop holds every line's duty cycle at 50 %: eight matched 400 kOhm resistors average the
+lines, and an amplifier trims the pull-down of each driver's first inverter until the average is vdd/2. Without
+it the crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst). The bench reads at most 1.5 ps (0.23 degrees) of odd-against-even shift at the port's limits, and the
 row lo_odd_even_shift_sigma holds the corrector's own mismatch to 1 ps sigma over 30 samples.
 The corrector starts from preset levels in every transient deck and settles within the first 60 ns. Every deck
 that drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
 -10 mV), reading the worse of the two, the phase generator deck at both signs, and the bandwidth and noise decks
 at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at tt).
+
+The channel and bandwidth decks simulate the whole channel once for each clock sign, with no tone, and record
+its eight LO lines from t=0. Their no-tone and tone transients then run on a second circuit in which those
+recorded lines drive the core (benches/channel_replay.inc): the tone never reaches the phase generator, whose
+supply is the ideal source, so its lines are the same in every run of one sign. Power, the parked transimpedance
+and the park check come from the whole channel. A replayed transient costs about a quarter of a whole one. At
+tt the two ways read the same gain and rejections within 0.9 dB of each other, the size of the timestep error
+of the 10 ps cap (doc/failures.rst, Benches). In a mismatch sample the replayed circuit draws its core and TIA
+devices anew from the same seed, so the phase generator of a sample and its core are independent draws.
 
 ## Running it
 
