@@ -186,3 +186,15 @@ repairs to the benches and the sign-off made at the same time.
        a wrong reading of the channel deck's cost and restored in commit 531386e (doc/failures.rst).
      - ``make crossings`` on the circuits of d1413ac: 49.85 to 50.69 % at every crossing (doc/crossings.rst);
        rows lo_duty_low and lo_duty_high at the locked corners in CI.
+   * - R6
+     - With the phase generator grown by its corrector and duty loop and the channel deck at both clock signs,
+       the CI runs of commit 531386e added up to about 194 minutes against 150 (channel 126).
+     - high
+     - The channel and bandwidth decks run the whole channel once a clock sign with no tone and replay its
+       recorded LO lines into a second circuit, the channel less its phase generator, for every other
+       transient. Power, the parked transimpedance and the park check stay on the whole channel. The phase
+       generator moved to the end of the top level, so both circuits draw the same mismatch for every shared
+       device. Cheaper readings that were tried and refused are in doc/failures.rst.
+     - tests/test_replay.py (the replayed circuit is the top level less its phase generator); the reader
+       refuses a file from the wrong circuit; ``replay_offset_mv`` compares the two circuits' no-tone outputs
+       in every channel run; the README's cost section.

@@ -186,6 +186,17 @@ Common duty loop blamed for the channel deck's cost
    0.6 V below the amplifier's output and left 5 to 9 mV (0.3 to 0.5 % of duty) at its input; an lvt mirror with
    2 um channels held the mirror near the output's level (phase generator bench, schematic).
 
+Random quad skew above 2 ps
+   With the common duty loop the random quad skew (the spread of the four quad errors left after their mean
+   and the odd-against-even shift, worse clock sign) reads 2.19 ps mean and 2.43 ps RMS over 30 samples at
+   tt, worst 4.64 ps (phase generator bench, CI run of commit 531386e), against the 2 ps target; without the
+   loop it was 2.09 ps RMS. Two sizings were tried in scratch copies of commit 995c96e, 30 samples at tt
+   each. The loop's trim device at four times its area (w=6 l=1) left 2.15 ps mean and 2.39 ps RMS, so it is
+   not a main share. The first stage's two long nfets at four times their area (w=2 l=1.2 and w=3.2 l=1.2),
+   with the trim device as before, loaded the converter and read 3.18 ps mean and 3.58 ps RMS at 3.62 mA
+   against the 3.5 mA row. Neither is kept. With the coupler, converter and latch-load attempts above, the
+   target stays open in ``signoff/pending``; the rejection rows it feeds are met with margin.
+
 Benches
 -------
 
