@@ -11,12 +11,13 @@ set wr_singlescale
 set wr_vecnames
 
 * 49 % duty and -10 mV, the clock sign that reads the lower bandwidth
-* The whole channel runs once with no tone for the longest run's 720 ns and records its LO lines; the runs
-* below replay them (benches/channel_replay.inc).
+* The whole channel runs once with no tone and records its LO lines for 5 ns past the longest run's 720 ns,
+* because a file source that reaches its last point stalls the step; the runs below replay them
+* (benches/channel_replay.inc).
 alterparam clock_sign=-1
 alterparam tone_amp=0
 reset
-tran 10p 720n
+tran 10p 725n
 unset wr_vecnames
 wrdata lo_replay.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 set wr_vecnames

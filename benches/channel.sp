@@ -10,7 +10,9 @@ vsup vdd 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 
-* whole channel, no tone, each clock sign from t=0: supply power, and the LO lines for the replayed runs
+* whole channel, no tone, each clock sign from t=0: supply power, and the LO lines for the replayed runs. The
+* record runs 5 ns past the replayed runs' 200 ns, because a file source that reaches its last point stalls
+* the step (seen in the bandwidth deck at slow_cold).
 alterparam tone_amp=0
 foreach sign 1 -1
   alterparam clock_sign=$sign
@@ -20,7 +22,7 @@ foreach sign 1 -1
     set side = neg
   end
   reset
-  tran 10p 200n
+  tran 10p 205n
   let psup = -v(vdd)*i(vsup)
   let duty_trim = v(xdut.xpg.duty_trim)
   let vi = v(outip)-v(outin)

@@ -150,15 +150,15 @@ def channel_sign(folder, stem):
     check_sense(found)
     gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
     # power from the run of the whole channel; the no-tone and tone runs replay its LO lines
+    # The whole channel's run holds the replayed runs' window and a little more; power and its no-tone
+    # outputs are read over that same window.
     supply = load(Path(folder) / f"{stem}_full.txt", ("time", "psup", "duty_trim", "vi", "vq"))
-    start, end = window(supply["time"])
     replayed = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq"))
-    replayed_start, replayed_end = window(replayed["time"])
-    if abs(end - replayed_end) > 1e-12:
-        raise ReadError(f"{stem}_full ends at {end:.4g} s and the replayed no-tone run at {replayed_end:.4g} s")
-    # the no-tone outputs of the whole channel against those of the replayed one, over the same window
+    start, end = window(replayed["time"])
+    if supply["time"][0] > start or supply["time"][-1] < end:
+        raise ReadError(f"{stem}_full does not hold the replayed runs' window, {start:.4g} to {end:.4g} s")
     replay_offset = max(abs(average(supply["time"], supply[path], start, end)
-                            - average(replayed["time"], replayed[path], replayed_start, replayed_end))
+                            - average(replayed["time"], replayed[path], start, end))
                         for path in ("vi", "vq"))
     return {
         "replay_offset_mv": 1e3 * replay_offset,

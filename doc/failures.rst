@@ -227,6 +227,13 @@ Saved vectors lost on reset
    A ``save`` command in a control block is forgotten after ``reset``, so later runs saved every node. The
    decks use ``.save`` lines.
 
+Replayed run stalled at the end of its record
+   In the first CI run with the replay (commit 56255f0) the bandwidth deck's 720 ns offset-tone run at
+   slow_cold stopped with "Timestep too small" at 719.993 ns: the whole channel's record also ended at
+   720 ns, and the file source stalls the step when it reaches its last point. The records now run 5 ns past
+   the replayed runs' end (205 ns and 725 ns), and the channel reader reads the whole channel's power and
+   no-tone outputs over the replayed runs' window.
+
 Timestep capped by the print step
    ``tran 2p`` capped the timestep and cost 3.5 times the points of ``tran 10p``. The decks use 10 ps, and that
    cap also sets their accuracy. On the channel deck at tt (51 % and +10 mV, schematic, 0 degree tones, read

@@ -251,3 +251,10 @@ def test_replay_offset_compares_the_two_no_tone_runs(tmp_path):
     _drop_column(tmp_path / "channel_pos_full.txt", "vi")
     with pytest.raises(reader.ReadError, match="lacks"):
         reader.channel(tmp_path)
+
+
+def test_whole_channel_run_shorter_than_the_replayed_window_fails(tmp_path):
+    synthetic.channel_folder(tmp_path)
+    synthetic.channel_run(tmp_path / "channel_pos_full.txt", stop=190e-9)
+    with pytest.raises(reader.ReadError, match="does not hold"):
+        reader.channel(tmp_path)

@@ -52,7 +52,7 @@ def channel_run(path, harmonic=0, phase=0.0, amplitude=0.01, gain_i=20.0, gain_q
 def runs(folder, stem, gain_i=20.0, gain_q=20.0, hr3=(0.2, 0.2), hr5=(0.1, 0.1), sense=-1, sense3=1, power=15e-3):
     """The runs of one clock sign: the whole channel with no tone, then with the LO replayed no tone and the LO,
     3LO and 5LO at 0 and 90 degrees."""
-    channel_run(folder / f"{stem}_full.txt", power=power)
+    channel_run(folder / f"{stem}_full.txt", power=power, stop=205e-9)
     channel_run(folder / f"{stem}_none.txt", power=0.0)
     for phase in (0, 90):
         channel_run(folder / f"{stem}_h1_{phase}.txt", 1, phase, gain_i=gain_i, gain_q=gain_q, sense=sense, power=power)

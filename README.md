@@ -51,20 +51,25 @@ The table above is from commit b5d5924 and has not been redone for the present d
 1ece669, whose `bash .ci/run` on a fresh clone passed in 1300 s of wall time when it landed. Its log was not
 read here and its figures are not transcribed.
 
-`make mismatch` ran once, on commit 1ece669 at tt on the schematic, 30 fixed-seed samples, with six other
-simulations sharing the machine:
+`make mismatch` ran on commit 995c96e at tt on the schematic, 30 fixed-seed samples, both clock signs, with
+the channel deck replaying each sample's own phase generator (two phase generator runs shared the machine for
+part of it):
 
 | Figure | Clock sign | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
-| HR3 | 51 %, +10 mV | 43.31 dB | 3.82 dB | 36.84 dB |
-| HR3 | 49 %, -10 mV | 43.79 dB | 3.48 dB | 37.52 dB |
-| HR5 | 51 %, +10 mV | 44.13 dB | 3.80 dB | 38.23 dB |
-| HR5 | 49 %, -10 mV | 43.27 dB | 3.44 dB | 37.69 dB |
+| HR3 | 51 %, +10 mV | 44.56 dB | 3.89 dB | 39.25 dB (sample 20) |
+| HR3 | 49 %, -10 mV | 44.80 dB | 3.80 dB | 39.68 dB (sample 20) |
+| HR5 | 51 %, +10 mV | 43.76 dB | 3.68 dB | 37.29 dB (sample 29) |
+| HR5 | 49 %, -10 mV | 43.35 dB | 3.40 dB | 36.97 dB (sample 29) |
 
-The wide-range gain averaged 25.45 dB and the worst power was 17.04 mW. The worst of 30 samples is above the
-35 dB target for both harmonics at both signs. On the phase generator bench of the same commit (30 samples, tt)
-the odd-against-even shift is 0.87 ps sigma (worst 1.77 ps, 0.28 degrees) and the random quad skew 2.09 ps RMS,
-against the 2 ps target.
+The wide-range gain averaged 25.44 dB (worst 25.27 dB) and the worst power was 17.08 mW. The worst of 30
+samples is above the 35 dB target for both harmonics at both signs. The whole and the replayed channel's
+no-tone outputs differed by at most 0.02 mV in any sample, against offsets of up to about 18 mV, so both
+circuits hold the same mismatch draws. The run on commit 1ece669, before the duty loop and the replay, read
+worst values of 36.84 and 37.52 dB of HR3 and 38.23 and 37.69 dB of HR5. On the phase generator bench (30
+samples, tt, CI run of commit 531386e, the same phase generator) the odd-against-even shift is 0.89 ps sigma
+(worst 1.81 ps) and the random quad skew 2.43 ps RMS (2.19 ps mean), against the 2 ps target, which stays
+open in `signoff/pending`.
 
 The rejection rows are specified on the extracted core. The core is not drawn yet, so these are schematic
 figures and the extracted runs stand in `signoff/pending`.
@@ -201,10 +206,11 @@ two hours, past the 120-minute CI limit.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; blocks.toml lists the schematics, the block benches and their rows for both configurations |
+| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
 | carmix/reader.py | reads the channel, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
+| tools/cost.py | sums each ngspice run log's `Total elapsed time` in a sign-off run folder, per bench (`make cost`) |
 | tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit faults |
 | signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
 | crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
 | doc/ | design review, design failures and the crossing results |
-| Makefile | test, bench, channel, check, crossings and mismatch targets |
+| Makefile | test, bench, channel, check, crossings, mismatch and cost targets |
