@@ -157,8 +157,9 @@ repairs to the benches and the sign-off made at the same time.
      - The README's cost table was measured while other simulations shared the machine and read several times
        high.
      - medium
-     - Costs are taken from each run log's ``Total elapsed time`` on an idle machine.
-     - README, simulation cost.
+     - Costs are taken from each run log's ``Total elapsed time`` on an idle machine; every deck now prints
+       it, and ``make cost`` adds them up.
+     - README, simulation cost: 99.2 minutes over 131 runs in the clean-clone CI run of commit dd7cb72.
    * - R2
      - A bad park was caught only by the wording of an error line.
      - medium

@@ -22,34 +22,37 @@ bias (constant gm) -- vddgm (3.1 mA), TIA and phase generator references, vcm
 ## Results
 
 Every figure below comes from the schematic (every block as transistors, estimated wire loads, junction areas
-on every device) and was made by one run of `bash .ci/run` on a fresh clone of commit b5d5924, which ran
+on every device) and was made by one run of `bash .ci/run` on a fresh clone of commit dd7cb72, which ran
 `signoff run signoff/carmix.toml` at the three corners of the locked limits, five fixed-seed mismatch samples where
-a row asks for them. Nothing here comes from an extracted layout or from the model, because neither exists yet.
-The worst value over the corners and samples is given.
+a row asks for them, and ended `SIGNOFF OPEN` (model_agreement is open). Nothing here comes from an extracted
+layout or from the model, because neither exists yet. The worst value over the corners and samples is given.
+Every rejection figure is the worse of the I and Q paths and of the clock port's two signs (51 % duty and
++10 mV, 49 % and -10 mV); the channel's tone runs replay the LO lines of a whole-channel run at the same corner,
+sample and sign (below).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, wide-range conversion gain | at least 18 dB | 25.5 dB | tt | met |
-| function, wide-range conversion gain | at least 18 dB | 25.1 dB | slow_cold | met |
-| conversion_gain_narrow | at least 30 dB | 37.1 dB | slow_cold | met |
-| bandwidth_wide | at least 2.5 MHz | 3.23 MHz | slow_cold | met |
-| hr3 | at least 30 dB | 44.3 dB | tt | met |
-| hr3_mismatch | at least 30 dB | 36.1 dB | tt, sample 1 of 5 | met |
-| hr5 | at least 30 dB | 37.7 dB | fast_hot | met |
-| hr5_mismatch | at least 30 dB | 33.0 dB | tt, sample 1 of 5 | met |
-| supply_rejection, both ranges | at least 40 dB | 53.6 dB | slow_cold, narrow, sample 5 | met |
-| phase_margin_dm, both ranges | at least 55 deg | 88.7 deg | slow_cold, narrow | met |
-| phase_margin_cm, both ranges | at least 55 deg | 77.5 deg | tt, wide | met |
-| bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.7 uA | slow_cold | met |
-| power | at most 20 mW | 16.5 mW | tt | met |
+| function_tt, wide-range conversion gain | at least 18 dB | 25.47 dB | tt | met |
+| function, wide-range conversion gain | at least 18 dB | 25.11 dB | slow_cold | met |
+| conversion_gain_narrow | at least 30 dB | 37.14 dB | slow_cold | met |
+| bandwidth_wide | at least 2.5 MHz | 3.22 MHz | slow_cold | met |
+| hr3 | at least 30 dB | 48.39 dB | fast_hot | met |
+| hr3_mismatch | at least 30 dB | 41.89 dB | tt, sample 3 of 5, 49 % and -10 mV | met |
+| hr5 | at least 30 dB | 45.28 dB | slow_cold, 51 % and +10 mV | met |
+| hr5_mismatch | at least 30 dB | 39.10 dB | tt, sample 3 of 5, 49 % and -10 mV | met |
+| supply_rejection, both ranges | at least 40 dB | 50.86 dB | slow_cold, narrow, sample 1 | met |
+| phase_margin_dm, both ranges | at least 55 deg | 88.68 deg | slow_cold, narrow | met |
+| phase_margin_cm, both ranges | at least 55 deg | 77.55 deg | tt, wide | met |
+| bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.72 uA | slow_cold, 1 us | met |
+| power | at most 20 mW | 16.62 mW | tt | met |
 | model_agreement | at most 1 dB | none | | pending: the model is not built |
-| hr3_typical_stretch | at least 40 dB | 44.3 dB | tt | met (stretch) |
-| noise_figure_stretch, estimate from .noise | at most 8 dB | 19.2 dB | fast_hot (11.8 dB at tt) | missed (stretch) |
+| hr3_typical_stretch | at least 40 dB | 49.57 dB | tt | met (stretch) |
+| noise_figure_stretch, estimate from .noise | at most 8 dB | 11.85 dB | fast_hot (11.77 dB at tt) | missed (stretch) |
 
-The table above is from commit b5d5924 and has not been redone for the present design. The present design
-(the phase generator with its duty-cycle corrector, the channel deck at both clock signs) is that of commit
-1ece669, whose `bash .ci/run` on a fresh clone passed in 1300 s of wall time when it landed. Its log was not
-read here and its figures are not transcribed.
+By clock sign, at 51 % and +10 mV against 49 % and -10 mV: HR3 49.57 and 50.98 dB, HR5 47.33 and 46.11 dB at
+tt; HR3 51.94 and 49.60 dB, HR5 45.28 and 47.27 dB at slow_cold; HR3 48.39 and 48.48 dB, HR5 48.13 and 47.98 dB
+at fast_hot. In the five mismatch samples the worse sign reads 41.89 to 49.41 dB of HR3 and 39.10 to 45.54 dB of
+HR5.
 
 `make mismatch` ran on commit 995c96e at tt on the schematic, 30 fixed-seed samples, both clock signs, with
 the channel deck replaying each sample's own phase generator (two phase generator runs shared the machine for
@@ -74,28 +77,36 @@ open in `signoff/pending`.
 The rejection rows are specified on the extracted core. The core is not drawn yet, so these are schematic
 figures and the extracted runs stand in `signoff/pending`.
 
-The project's own rows hold the block benches and the start-up cases.
+The project's own rows hold the block benches, the park checks and the start-up cases (same CI run, commit
+dd7cb72, schematic).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | gm_unit_transconductance | at least 0.8 mS | 0.876 mS | slow_cold |
 | gm_input_division | at least 0.85 | 0.878 | fast_hot |
-| gm_source_headroom | at least 0.25 V | 0.41 V | slow_cold |
+| gm_source_headroom | at least 0.25 V | 0.409 V | slow_cold |
+| core_unit_transconductance | at least 0.8 mS | 0.885 mS | fast_hot |
+| core_centre_ratio, 30 samples | at most 3 % | 2.82 % | tt, sample 10 |
+| core_iq_mismatch, 30 samples | at most 3 % | 2.21 % | tt, sample 25 |
 | bias_startup_nominal, bias_preset_nominal | at least 10 uA | 14.7 uA | slow_cold |
-| tia_startup_cm, after a supply ramp | at most 50 mV | 31.6 mV | fast_hot |
+| tia_startup_cm, after a supply ramp | at most 50 mV | 31.6 mV | fast_hot, 100 us |
 | tia_preset_cm, from outputs and inputs at vdd | at most 50 mV | 31.6 mV | fast_hot |
-| lo_phase_error | at most 1 deg | 0.0014 deg | slow_cold |
-| lo_duty_low, lo_duty_high | 49 to 51 % | 50.04 to 50.13 % | fast_hot, slow_cold |
+| lo_phase_error | at most 1 deg | 0.138 deg | slow_cold |
+| lo_odd_even_shift, worse clock sign | at most 0.23 deg | 0.030 deg | fast_hot |
+| lo_odd_even_shift_sigma, 30 samples | at most 1 ps | 0.89 ps | tt |
+| lo_duty_low, lo_duty_high | 49 to 51 % | 49.85 to 50.44 % | fast_hot, slow_cold |
 | lo_swing | at least 1.36 V | 1.70 V | slow_cold |
-| phase_gen_current | at most 3.5 mA | 3.37 mA | tt |
+| phase_gen_current | at most 3.5 mA | 3.48 mA | tt |
 | tia_rail_recovery | 0.55 to 0.65 V | 0.584 to 0.617 V | fast_hot, slow_cold |
 | tia_current | at most 1.4 mA | 1.21 mA | tt |
+| park_channel, park_supply, park_stability, park_noise and the channel's mismatch park | at least 1 | 1 | every run |
 
-Supply current at tt divides as 3.14 mA for the transconductors (gm_unit deck), 3.37 mA for the phase generator
-with its drivers' switching (phase_gen deck), 2 x 1.21 mA for the TIAs (tia deck) and about 0.13 mA for the bias,
-the last from a scratch operating point that no committed bench prints. These add to 9.1 mA, or 16.3 mW, against
-the 16.5 mW that the channel deck reads. At fast_hot the channel draws 25.4 mW, mostly because the constant-gm
-reference, and with it the transconductor current, rises by about half. Power is specified at typical only.
+At tt the channel deck reads 16.62 mW; the phase generator draws 3.48 mA with its drivers' switching (phase_gen
+deck) and each TIA 1.21 mA (tia deck). An older split, from commit b5d5924, gave 3.14 mA for the
+transconductors (gm_unit deck) and about 0.13 mA for the bias from a scratch operating point that no committed
+bench prints; it was not measured again. At fast_hot the channel drew 25.4 mW in that run, mostly because the
+constant-gm reference, and with it the transconductor current, rises by about half. Power is specified at
+typical only.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise deck adds the RF stage's noise factor from a parked `.noise` at the LO frequency to the
@@ -167,39 +178,38 @@ make bench BENCH=channel CORNER=tt
 
 `make channel` runs the channel deck at typical and prints its figures. Two targets run outside CI:
 `make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results), and
-`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`.
+`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`. `make cost`
+sums the ngspice runs' elapsed times of the last `signoff run` per bench.
 `make check` runs the tests, prints the open items and then `signoff run signoff/carmix.toml`, which leaves
 `spec/table.md` and `spec/values.csv` in
 `build/signoff/carmix/`.
 
 ## Simulation cost
 
-The sum of the CI runs' elapsed times has not been measured on the present design with nothing else running.
-A clean-clone CI run of commit 0af7d34 on an idle machine, eight runs side by side, added up to about 53
-minutes of one core (channel 28, bandwidth 13, startup 6, noise 5) with a spec group of 430 s; the channel deck
-has run both clock signs since, which about doubles its share. The CI run of commit d1413ac, whose common duty
-loop was removed afterwards, showed 2150 to 2220 s a channel point (doc/failures.rst) and was stopped. The
-table below is older still and was measured while other simulations shared the machine.
+Measured on the clean-clone `bash .ci/run` of commit dd7cb72 with nothing else running on the 8-core machine,
+signoff running eight ngspice runs side by side, from each run log's `Total elapsed time` (`make cost`, that
+is tools/cost.py on build/signoff/carmix):
 
-Measured in the same CI run on 8 cores, with eight ngspice runs side by side:
+| Bench | Runs | Sum of elapsed times | Longest run |
+|---|---|---|---|
+| channel, two whole-channel runs, fourteen replayed runs and two parked .ac | 8 (3 corners, 5 samples) | 2648 s | 337 s |
+| bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1021 s | 346 s |
+| phase_gen, 90 ns at both clock signs | 36 (3 corners, 30 samples, 3 fault runs) | 1105 s | 35 s |
+| noise, three transients and two parked .noise | 3 | 540 s | 183 s |
+| startup, 1 us and 100 us ramps | 6 | 535 s | 158 s |
+| supply, stability, core, gm_unit, tia | 75 | 104 s | 8 s |
+| all | 131 | 5952 s, 99.2 minutes | |
 
-| Bench | One run | Runs in CI |
-|---|---|---|
-| channel, seven 200 ns transients and two parked .ac | 15 to 19 minutes (1151 s at tt) | 3 corners and 5 samples |
-| bandwidth, five transients up to 720 ns | 23 to 24 minutes | 3 corners |
-| startup, two transients per ramp | 1.5 to 2.5 minutes (1 us ramp), 4.5 to 7.5 minutes (100 us ramp) | 3 corners, 2 ramps |
-| noise, three transients and two parked .noise | 6 to 7 minutes | 3 corners |
-| supply, stability and the block benches | seconds each | 30, 6 and 9 runs |
-
-The spec group took 1994 s and the whole `.ci/run` about 35 minutes. A channel point costs more than the
-13 minutes of the budget, because the phase generator holds the mean timestep near 6.6 ps and its 136 devices cost
-about three times the budgeted CPU per device and timepoint. Nothing was cut. The transients keep 200 ns, and
-even so at slow_cold (3.23 MHz, a 49 ns time constant) the averaging window starts 3.3 time constants after the
+The spec group took 753 s of wall time and the whole `.ci/run` about 14 minutes. The sum is under the 150
+minutes that keep a 2-core machine within CI's 120 minutes. The channel and bandwidth decks replay the phase
+generator's recorded LO lines into the rest of the channel for every run but one a clock sign, which cut a
+channel point from 943 to 976 s to 323 to 337 s and a bandwidth corner from about 560 s to about 340 s
+(doc/failures.rst, "Channel deck over the simulation budget"). A whole-channel 200 ns transient costs about 55 s
+alone, because the phase generator holds the mean timestep near 8.4 ps (23,908 timepoints) under the 10 ps cap;
+the cap stays, because a 25 ps cap moved the harmonic responses by several dB. The transients keep 200 ns, and
+even so at slow_cold (3.22 MHz, a 49 ns time constant) the averaging window starts 3.3 time constants after the
 tone, so the wide gain there may read up to about 0.3 dB low. Every harmonic settles through the same baseband
-pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default, since
-a `reltol` of 1e-4 cost 35 % more time on a 60 ns channel transient. The rejection figures were not compared
-between the two tolerances. The run adds up to about 270 CPU minutes, so on a 2-core machine it would take over
-two hours, past the 120-minute CI limit.
+pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default.
 
 ## Layout of the repository
 
