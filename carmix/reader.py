@@ -149,9 +149,8 @@ def channel_sign(folder, stem):
     found = settled(folder, stem, CHANNEL_RUNS[1:], marks=("mark",))
     check_sense(found)
     gains = {harmonic: path_gains(found, harmonic) for harmonic in ("h1", "h3", "h5")}
-    # power from the run of the whole channel; the no-tone and tone runs replay its LO lines
-    # The whole channel's run holds the replayed runs' window and a little more; power and its no-tone
-    # outputs are read over that same window.
+    # Power comes from the whole channel's run, whose LO lines the no-tone and tone runs replay. That run
+    # holds the replayed runs' window and a little more; power and its no-tone outputs are read over it.
     supply = load(Path(folder) / f"{stem}_full.txt", ("time", "psup", "duty_trim", "vi", "vq"))
     replayed = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq"))
     start, end = window(replayed["time"])

@@ -224,16 +224,12 @@ def _drop_column(path, name):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_run_from_the_whole_channel_where_the_replay_belongs_fails(tmp_path):
+# a tone run written from the whole channel lacks the replayed circuit's mark; a whole-channel run
+# written from the replayed circuit lacks the duty loop's trim node
+@pytest.mark.parametrize("name, column", [("channel_pos_h3_0.txt", "mark"), ("channel_neg_full.txt", "duty_trim")])
+def test_file_from_the_wrong_circuit_fails(tmp_path, name, column):
     synthetic.channel_folder(tmp_path)
-    _drop_column(tmp_path / "channel_pos_h3_0.txt", "mark")
-    with pytest.raises(reader.ReadError, match="lacks"):
-        reader.channel(tmp_path)
-
-
-def test_power_from_the_replayed_circuit_fails(tmp_path):
-    synthetic.channel_folder(tmp_path)
-    _drop_column(tmp_path / "channel_neg_full.txt", "duty_trim")
+    _drop_column(tmp_path / name, column)
     with pytest.raises(reader.ReadError, match="lacks"):
         reader.channel(tmp_path)
 
