@@ -227,6 +227,15 @@ Saved vectors lost on reset
    A ``save`` command in a control block is forgotten after ``reset``, so later runs saved every node. The
    decks use ``.save`` lines.
 
+Replayed circuit by .if or by switching back
+   A first replay chose the circuit with ``.if`` on a parameter in the rig. With a ``.if`` in the deck ngspice
+   evaluates every kit model, used or not, and stopped on the unused models' undefined parameters (rrdl,
+   cp1f and others). A second circuit loaded with ``circbyline`` works, but ngspice lists the circuit reset
+   last as circuit 1, and after a switch back to the whole channel ``alterparam`` found "no internal deck" and
+   the reset reloaded the other circuit: the negative sign's whole-channel file was never written, its runs
+   replayed the positive sign's record, and the sign-off run gave no value for the channel's rows. The decks
+   now finish all whole-channel runs first and load the replayed circuit once, never switching back.
+
 Replayed run stalled at the end of its record
    In the first CI run with the replay (commit 56255f0) the bandwidth deck's 720 ns offset-tone run at
    slow_cold stopped with "Timestep too small" at 719.993 ns: the whole channel's record also ended at
