@@ -200,8 +200,10 @@ is tools/cost.py on build/signoff/carmix):
 | supply, stability, core, gm_unit, tia | 75 | 104 s | 8 s |
 | all | 131 | 5952 s, 99.2 minutes | |
 
-The spec group took 753 s of wall time and the whole `.ci/run` about 14 minutes. The sum is under the 150
-minutes that keep a 2-core machine within CI's 120 minutes. The channel and bandwidth decks replay the phase
+The spec group took 753 s of wall time and the whole `.ci/run` about 14 minutes. Two later clean-clone runs
+with the same circuits and decks, on commits 6a4e034 and 9ceb6ad, summed 103.5 and 114.9 minutes with spec
+groups of 781 s and 874 s, so the sum varies by about 15 % from run to run. Each is under the 150 minutes that
+keep a 2-core machine within CI's 120 minutes. The channel and bandwidth decks replay the phase
 generator's recorded LO lines into the rest of the channel for every run but one a clock sign, which cut a
 channel point from 943 to 976 s to 323 to 337 s and a bandwidth corner from about 560 s to about 340 s
 (doc/failures.rst, "Channel deck over the simulation budget"). A whole-channel 200 ns transient costs about 55 s
