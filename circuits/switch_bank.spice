@@ -38,22 +38,23 @@ xmq135np sq135n lo3 bbqn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as
 xmq135nn sq135n lo7 bbqp vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.90 ps=32.90
 
 * dummy gates
-xmdummylo0 vss lo0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six unit gates, so every phase drives 20
-xmdummylo2 vss lo2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six unit gates, so every phase drives 20
-xmdummylo4 vss lo4 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six unit gates, so every phase drives 20
-xmdummylo6 vss lo6 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six unit gates, so every phase drives 20
-
-* estimated wire loads
-cwire_lo0 lo0 vss 30f $ equal-length lo route to all quads
-cwire_lo1 lo1 vss 30f $ equal-length lo route to all quads
-cwire_lo2 lo2 vss 30f $ equal-length lo route to all quads
-cwire_lo3 lo3 vss 30f $ equal-length lo route to all quads
-cwire_lo4 lo4 vss 30f $ equal-length lo route to all quads
-cwire_lo5 lo5 vss 30f $ equal-length lo route to all quads
-cwire_lo6 lo6 vss 30f $ equal-length lo route to all quads
-cwire_lo7 lo7 vss 30f $ equal-length lo route to all quads
-cwire_bbip bbip vss 20f
-cwire_bbin bbin vss 20f
-cwire_bbqp bbqp vss 20f
-cwire_bbqn bbqn vss 20f
+* Source and drain sit on the baseband nets, at the switches' own bias, so the even lines take the same
+* charge as the odd ones at every voltage of their edges. Each even line gets six unit gates, spread so
+* that every tia input carries six of them.
+xmdummylo0ip bbip lo0 bbip vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 $ six unit gates a line, so every phase drives 20
+xmdummylo0in bbin lo0 bbin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66
+xmdummylo0qp bbqp lo0 bbqp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo0qn bbqn lo0 bbqn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo2qp bbqp lo2 bbqp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 $ six unit gates a line, so every phase drives 20
+xmdummylo2qn bbqn lo2 bbqn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66
+xmdummylo2ip bbip lo2 bbip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo2in bbin lo2 bbin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo4ip bbip lo4 bbip vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 $ six unit gates a line, so every phase drives 20
+xmdummylo4in bbin lo4 bbin vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66
+xmdummylo4qp bbqp lo4 bbqp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo4qn bbqn lo4 bbqn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo6qp bbqp lo6 bbqp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 $ six unit gates a line, so every phase drives 20
+xmdummylo6qn bbqn lo6 bbqn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66
+xmdummylo6ip bbip lo6 bbip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xmdummylo6in bbin lo6 bbin vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33
 .ends switch_bank

@@ -19,7 +19,7 @@ def _cards(text):
 def _block(text, name):
     start = text.index(f".subckt {name} ")
     end = text.index(f".ends {name}", start)
-    return [card for card in _cards(text[start:end]) if card[0] in "xX"]
+    return [card for card in _cards(text[start:end]) if card[0] in "xXcC"]
 
 
 def test_replayed_channel_is_the_top_level_less_the_phase_generator():
