@@ -258,3 +258,9 @@ Noise deck with no data
 Vector named like a function
    A vector named ``sgn`` shadowed the built-in function and gave wrong loop gains in silence. The decks use
    other names.
+
+Bench vectors lost between analyses
+   The core deck first kept its line loads in vectors made with ``let`` before the loop of single-frequency
+   ``.ac`` runs. Every analysis makes a new current plot, and the next ``let`` found no such vector ("RHS
+   k + 1 invalid"), so no figure came out. Each figure is now kept in a control variable (``set`` from
+   ``$&vector``) and the spreads are taken after the loop from vectors made with ``compose``.
