@@ -1,4 +1,4 @@
-"""Figures of the channel, bandwidth, noise and phase generator decks, read from their wrdata files."""
+"""Figures of the channel, function, bandwidth, noise and phase generator decks, read from their wrdata files."""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ SOURCE_OHM = 50.0
 WINDOW_PERIODS = 16
 
 CHANNEL_RUNS = ("none", "h1_0", "h1_90", "h3_0", "h3_90", "h5_0", "h5_90")
+FUNCTION_RUNS = ("h1_0", "h1_90", "h3_0")
 # the clock port at 51 % duty and +10 mV, and at 49 % and -10 mV
 CLOCK_SIGNS = ("pos", "neg")
 BANDWIDTH_OFFSETS_HZ = (2.5e6, 5e6)
@@ -100,20 +101,28 @@ def db(ratio):
 def settled(folder, stem, runs, marks=()):
     """Per run: settled I and Q outputs less the no-tone run, and the input tone's amplitude.
 
+    The tone runs must end together, and every run is read over their last whole periods. The no-tone run may
+    go on past them, as a whole-channel run that records the LO lines for a replay does.
+
     marks names columns that every file of these runs must hold, such as the channel deck's mark of its
     replayed circuit; a file without them was written from the wrong circuit.
     """
     base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq") + tuple(marks))
-    start, end = window(base["time"])
-    offset_i = average(base["time"], base["vi"], start, end)
-    offset_q = average(base["time"], base["vq"], start, end)
+    window(base["time"])
+    stop = None
     found = {}
     for run in runs:
         harmonic = int(run.split("_")[0][1:])
         table = load(Path(folder) / f"{stem}_{run}.txt", ("time", "vi", "vq", "vin") + tuple(marks))
         start, end = window(table["time"])
-        if abs(end - base["time"][-1]) > 1e-12:
-            raise ReadError(f"{stem}_{run} ends at {end:.4g} s and the no-tone run at {base['time'][-1]:.4g} s")
+        if stop is None:
+            stop = end
+        elif abs(end - stop) > 1e-12:
+            raise ReadError(f"{stem}_{run} ends at {end:.4g} s and {stem}_{runs[0]} at {stop:.4g} s")
+        if base["time"][0] > start or base["time"][-1] < end - 1e-12:
+            raise ReadError(f"{stem}_none does not hold the tone runs' window, {start:.4g} to {end:.4g} s")
+        offset_i = average(base["time"], base["vi"], start, end)
+        offset_q = average(base["time"], base["vq"], start, end)
         amplitude = abs(phasor(table["time"], table["vin"], harmonic * LO_HZ, start, end))
         if amplitude <= 0:
             raise ReadError(f"{stem}_{run}: no input tone")
@@ -188,6 +197,34 @@ def channel(folder):
     figures["power_mw"] = worst((each["power_mw"] for each in signs.values()), lowest=False)
     figures["replay_offset_mv"] = worst((each["replay_offset_mv"] for each in signs.values()), lowest=False)
     return figures
+
+
+def function(folder):
+    """Wide-range gain of the whole channel, and the error of the replayed 3LO run against the whole channel's.
+
+    The replay error is the difference of the two circuits' settled outputs under the same 3LO tone, over the
+    whole channel's LO response to a tone of that amplitude, so it reads straight against a rejection ratio.
+    Neither run is taken less a no-tone run, so the figure also holds the two circuits' offset difference.
+    """
+    whole = settled(folder, "function", FUNCTION_RUNS, marks=("duty_trim",))
+    check_sense(whole)
+    gains = path_gains(whole, "h1")
+    direct = load(Path(folder) / "function_h3_0.txt", ("time", "vi", "vq", "duty_trim"))
+    replayed = load(Path(folder) / "function_replayed_h3_0.txt", ("time", "vi", "vq", "mark"))
+    start, end = window(direct["time"])
+    if abs(window(replayed["time"])[1] - end) > 1e-12:
+        raise ReadError(f"function_replayed_h3_0 ends at {replayed['time'][-1]:.4g} s and function_h3_0 at {end:.4g} s")
+    amplitude = whole["h3_0"][2]
+    errors = [abs(average(replayed["time"], replayed[key], start, end) - average(direct["time"], direct[key], start, end))
+              / (gain * amplitude) for key, gain in zip(("vi", "vq"), gains)]
+    return {
+        "cg_wide_db": db(worst(gains)),
+        "cg_wide_i_db": db(gains[0]),
+        "cg_wide_q_db": db(gains[1]),
+        "replay_error_db": db(worst(errors, lowest=False)),
+        "replay_error_i_db": db(errors[0]),
+        "replay_error_q_db": db(errors[1]),
+    }
 
 
 def transimpedance_ratio(folder):
@@ -377,7 +414,7 @@ def phase_gen(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m carmix.reader")
-    parser.add_argument("bench", choices=("channel", "bandwidth", "noise", "phase_gen"))
+    parser.add_argument("bench", choices=("channel", "function", "bandwidth", "noise", "phase_gen"))
     parser.add_argument("folder")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="simulation temperature in C, for the noise bench")
@@ -388,7 +425,8 @@ def main(argv=None):
                 raise ReadError("the noise figure needs --temp or SIGNOFF_TEMP")
             figures = noise(arguments.folder, float(arguments.temp))
         else:
-            figures = {"channel": channel, "bandwidth": bandwidth, "phase_gen": phase_gen}[arguments.bench](arguments.folder)
+            readers = {"channel": channel, "function": function, "bandwidth": bandwidth, "phase_gen": phase_gen}
+            figures = readers[arguments.bench](arguments.folder)
     except ReadError as error:
         print(f"carmix.reader: {error}", file=sys.stderr)
         return 1

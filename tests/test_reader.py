@@ -2,6 +2,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy
 import pytest
 
 from carmix import reader
@@ -254,3 +255,100 @@ def test_whole_channel_run_shorter_than_the_replayed_window_fails(tmp_path):
     synthetic.channel_run(tmp_path / "channel_pos_full.txt", stop=190e-9)
     with pytest.raises(reader.ReadError, match="does not hold"):
         reader.channel(tmp_path)
+
+
+def function_figures(tmp_path, **options):
+    synthetic.function_folder(tmp_path, **options)
+    return reader.function(tmp_path)
+
+
+def test_function_recovers_a_known_gain_and_replay_error(tmp_path):
+    found = function_figures(tmp_path, gain_i=20.0, gain_q=20.0, replay_error=(0.2e-3, 0.1e-3))
+    assert found["cg_wide_db"] == pytest.approx(20 * math.log10(20), abs=0.05)
+    # 0.2 mV and 0.1 mV against 20 V/V times the 10 mV tone
+    assert found["replay_error_i_db"] == pytest.approx(-60.0, abs=0.05)
+    assert found["replay_error_q_db"] == pytest.approx(-66.02, abs=0.05)
+    assert found["replay_error_db"] == pytest.approx(-60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("figure, options, known", [
+    ("cg_wide_db", {"gain_q": 10.0}, 20 * math.log10(20)),
+    ("replay_error_db", {"replay_error": (0.1e-3, 0.05e-3)}, -60.0),
+])
+def test_function_halved_amplitude_reads_6_db_below_the_known_answer(tmp_path, figure, options, known):
+    assert function_figures(tmp_path, **options)[figure] == pytest.approx(known - 6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("gains", [(20.0, 14.0), (14.0, 20.0)])
+def test_function_takes_the_worse_path_in_either_order(tmp_path, gains):
+    found = function_figures(tmp_path, gain_i=gains[0], gain_q=gains[1])
+    assert found["cg_wide_db"] == pytest.approx(20 * math.log10(14.0), abs=0.05)
+
+
+@pytest.mark.parametrize("errors", [(-0.4e-3, 0.1e-3), (0.1e-3, -0.4e-3)])
+def test_function_takes_the_larger_replay_error_in_either_order(tmp_path, errors):
+    found = function_figures(tmp_path, replay_error=errors)
+    assert found["replay_error_db"] == pytest.approx(20 * math.log10(0.4e-3 / 0.2), abs=0.05)
+
+
+def test_function_swapped_i_and_q_fail(tmp_path):
+    with pytest.raises(reader.ReadError, match="swapped"):
+        function_figures(tmp_path, sense=+1)
+
+
+def test_function_reads_the_no_tone_run_over_the_tone_runs_window(tmp_path):
+    synthetic.function_folder(tmp_path)
+    path = tmp_path / "function_none.txt"
+    header = path.read_text().split("\n")[0]
+    table = numpy.loadtxt(path, skiprows=1)
+    table[table[:, 0] > 200e-9, 1] += 0.05
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table) + "\n")
+    assert reader.function(tmp_path)["cg_wide_db"] == pytest.approx(20 * math.log10(20), abs=0.05)
+
+
+def test_function_no_tone_run_short_of_the_window_fails(tmp_path):
+    synthetic.function_folder(tmp_path)
+    synthetic.channel_run(tmp_path / "function_none.txt", stop=190e-9)
+    with pytest.raises(reader.ReadError, match="does not hold"):
+        reader.function(tmp_path)
+
+
+def test_function_replayed_run_of_another_length_fails(tmp_path):
+    synthetic.function_folder(tmp_path)
+    synthetic.channel_run(tmp_path / "function_replayed_h3_0.txt", 3, 17, gain_i=0.2, gain_q=0.2, stop=195e-9)
+    with pytest.raises(reader.ReadError, match="ends at"):
+        reader.function(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["function_none.txt", "function_h1_90.txt", "function_h3_0.txt",
+                                  "function_replayed_h3_0.txt"])
+def test_function_missing_file_fails(tmp_path, name):
+    synthetic.function_folder(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(reader.ReadError, match=f"{name}: no such file"):
+        reader.function(tmp_path)
+
+
+def test_function_garbled_file_fails(tmp_path):
+    synthetic.function_folder(tmp_path)
+    shutil.copy(CASES / "garbled_run.txt", tmp_path / "function_replayed_h3_0.txt")
+    with pytest.raises(reader.ReadError, match="not a row of numbers"):
+        reader.function(tmp_path)
+
+
+# the whole channel's files carry the duty loop's trim node and the replayed run the replayed circuit's mark
+@pytest.mark.parametrize("name, column", [("function_none.txt", "duty_trim"), ("function_h3_0.txt", "duty_trim"),
+                                          ("function_replayed_h3_0.txt", "mark")])
+def test_function_file_from_the_wrong_circuit_fails(tmp_path, name, column):
+    synthetic.function_folder(tmp_path)
+    _drop_column(tmp_path / name, column)
+    with pytest.raises(reader.ReadError, match="lacks"):
+        reader.function(tmp_path)
+
+
+def test_function_command_prints_figures(tmp_path, capsys):
+    synthetic.function_folder(tmp_path)
+    assert reader.main(["function", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert any(line.startswith("cg_wide_db = 26.0") for line in lines)
+    assert any(line.startswith("replay_error_db = -60") for line in lines)

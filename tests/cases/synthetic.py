@@ -29,11 +29,11 @@ def _outputs(time, level_i, level_q, offset=(3e-3, -2e-3)):
 
 
 def channel_run(path, harmonic=0, phase=0.0, amplitude=0.01, gain_i=20.0, gain_q=20.0, sense=-1,
-                stop=200e-9, power=15e-3):
+                stop=200e-9, power=15e-3, offset=(3e-3, -2e-3)):
     """One transient: a tone at harmonic x LO with the given phase, or no tone for harmonic 0.
 
     gain_i and gain_q are the paths' conversion gains at that harmonic. sense = -1 is the rotation of a correct
-    channel at the LO, and +1 that of swapped outputs.
+    channel at the LO, and +1 that of swapped outputs. offset is each path's output offset.
     """
     time = _time(stop)
     angle = math.radians(phase)
@@ -43,7 +43,7 @@ def channel_run(path, harmonic=0, phase=0.0, amplitude=0.01, gain_i=20.0, gain_q
     else:
         level_i = level_q = 0.0
         tone = numpy.zeros_like(time)
-    vi, vq = _outputs(time, level_i, level_q)
+    vi, vq = _outputs(time, level_i, level_q, offset)
     # mark stands for the replayed circuit's marker node and duty_trim for the whole channel's trim node
     _write(path, {"time": time, "vi": vi, "vq": vq, "vin": tone, "psup": numpy.full_like(time, power),
                   "mark": numpy.ones_like(time), "duty_trim": numpy.full_like(time, 1.0)})
@@ -68,6 +68,18 @@ def channel_folder(folder, ratio=(4.0, 4.0), negative=None, **options):
         _write(folder / f"channel_zt_{name}.txt", {"frequency": numpy.array([1e5, 1e5]),
                                                    "zi": 2400.0 * scale[0] * numpy.ones(2),
                                                    "zq": 2400.0 * scale[1] * numpy.ones(2)})
+
+
+def function_folder(folder, gain_i=20.0, gain_q=20.0, sense=-1, hr3=(0.2, 0.2), replay_error=(0.2e-3, 0.1e-3)):
+    """The function deck's files: the whole channel with no tone for 205 ns, then with the LO at 0 and 90 degrees
+    and 3LO at 0 degrees, and the replayed 3LO run, whose outputs differ from the whole channel's by
+    replay_error."""
+    channel_run(folder / "function_none.txt", stop=205e-9)
+    for phase in (0, 90):
+        channel_run(folder / f"function_h1_{phase}.txt", 1, phase, gain_i=gain_i, gain_q=gain_q, sense=sense)
+    channel_run(folder / "function_h3_0.txt", 3, 17, gain_i=hr3[0], gain_q=hr3[1])
+    channel_run(folder / "function_replayed_h3_0.txt", 3, 17, gain_i=hr3[0], gain_q=hr3[1],
+                offset=(3e-3 + replay_error[0], -2e-3 + replay_error[1]))
 
 
 def bandwidth_folder(folder, corner_hz=(4e6, 4e6), gain=20.0, amplitude=0.01):
