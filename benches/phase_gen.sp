@@ -22,24 +22,22 @@ xrref ref_top ib_pg 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
 xpg vdd vss clkp clkn ib_pg lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 phase_gen
 
-* switch-bank gates and wires
+* switch-bank gate load: the core itself, quad inputs and baseband nets at the switches' bias
+* The transconductor side is held at vss, so the core stays off and draws nothing.
 vswitch switch 0 0.6
-xgate0 switch lo0 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate1 switch lo1 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate2 switch lo2 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate3 switch lo3 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate4 switch lo4 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate5 switch lo5 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate6 switch lo6 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-xgate7 switch lo7 switch 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
-cwire_lo0 lo0 0 30f
-cwire_lo1 lo1 0 30f
-cwire_lo2 lo2 0 30f
-cwire_lo3 lo3 0 30f
-cwire_lo4 lo4 0 30f
-cwire_lo5 lo5 0 30f
-cwire_lo6 lo6 0 30f
-cwire_lo7 lo7 0 30f
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ switch switch switch switch switch switch switch switch switch switch switch switch
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 switch switch switch switch hr_core
+
+* routes from the phase generator to the core's edge, as in circuits/carmix.spice
+cwire_lo0 lo0 vss 10f
+cwire_lo1 lo1 vss 10f
+cwire_lo2 lo2 vss 10f
+cwire_lo3 lo3 vss 10f
+cwire_lo4 lo4 vss 10f
+cwire_lo5 lo5 vss 10f
+cwire_lo6 lo6 vss 10f
+cwire_lo7 lo7 vss 10f
 
 * parked state with lo0, lo5, lo6 and lo7 high
 * The clock buffer outputs and the first driver stages are set as well. With the

@@ -144,8 +144,9 @@ it the crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst)
 row lo_odd_even_shift_sigma holds the corrector's own mismatch to 1 ps sigma over 30 samples.
 The corrector starts from preset levels in every transient deck and settles within the first 60 ns. Every deck
 that drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
--10 mV), reading the worse of the two, the phase generator deck at both signs, and the bandwidth and noise decks
-at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at tt).
+-10 mV), reading the worse of the two, the phase generator deck at both signs, the function deck at 51 %
+and +10 mV, and the bandwidth and noise decks at the sign that reads the lower bandwidth (the figures differ by
+0.03 % and 0 dB between signs at tt).
 
 The channel and bandwidth decks simulate the whole channel once for each clock sign, with no tone, and record
 its eight LO lines from t=0. Their no-tone and tone transients then run on a second circuit in which those
@@ -155,6 +156,15 @@ and the park check come from the whole channel. A replayed transient costs about
 tt the two ways read the same gain and rejections within 0.9 dB of each other, the size of the timestep error
 of the 10 ps cap (doc/failures.rst, Benches). In a mismatch sample the replayed circuit draws its core and TIA
 devices anew from the same seed, so the phase generator of a sample and its core are independent draws.
+
+The function deck holds the rows function_tt and function, and measures the replay. At 51 % and +10 mV it runs
+the whole channel with no tone, recording the LO lines, then with the LO tone at 0 and 90 degrees and with the
+3LO tone at 0 degrees, and finally replays the 3LO run from its own record. The gain comes from the whole channel
+alone. The row replay_error holds the difference of the two circuits' settled outputs under the 3LO tone, taken
+over the whole channel's LO response to a tone of that amplitude, at -55 dB or lower at every corner, so that the
+replay can move a 35 dB rejection by at most 0.9 dB. The outputs are compared without subtracting a no-tone run,
+so the figure also carries the two circuits' offset difference. At tt on the schematic (`signoff sim`) it read
+25.59 dB of wide-range gain and a replay error of -83.9 dB (11.5 uV on Q against a 3LO response of 0.63 mV).
 
 ## Running it
 
@@ -213,13 +223,17 @@ even so at slow_cold (3.22 MHz, a 49 ns time constant) the averaging window star
 tone, so the wide gain there may read up to about 0.3 dB low. Every harmonic settles through the same baseband
 pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default.
 
+Two changes came after the table. The function deck, four whole-channel transients and one replayed, took 283 s
+in one `signoff sim` run at tt, and runs at three corners. The phase_gen deck now loads the lines with hr_core
+itself, and its run at tt went from 29 s to 47 s with the same number of timepoints.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
-| carmix/reader.py | reads the channel, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
+| benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
+| carmix/reader.py | reads the channel, function, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
 | tools/cost.py | sums each ngspice run log's `Total elapsed time` in a sign-off run folder, per bench (`make cost`) |
 | tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit faults |
 | signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
