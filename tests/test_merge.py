@@ -2,7 +2,7 @@ import pytest
 
 from pathlib import Path
 
-from tools.merge_fingers import MergeError, main, merge
+from tools.merge_fingers import MergeError, main, merge, ports
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,3 +63,19 @@ def test_missing_file_fails(tmp_path):
 def test_netlist_without_transistors_fails():
     with pytest.raises(MergeError):
         merge("C0 a b 1f\n")
+
+
+def test_ports_are_written_in_the_schematic_order():
+    schematic = ".subckt pair vss in\n+ out gate\n.ends\n"
+    text = merge((CASES / "fingers.spice").read_text(), "pair", ports(schematic, "pair"))[0]
+    assert text.splitlines()[1] == ".subckt pair vss in out gate"
+
+
+def test_a_port_that_nothing_reaches_fails():
+    with pytest.raises(MergeError):
+        merge((CASES / "fingers.spice").read_text(), "pair", ["in", "out", "gate", "vss", "bulk"])
+
+
+def test_a_schematic_without_the_cell_fails():
+    with pytest.raises(MergeError):
+        ports(".subckt other a b\n.ends\n", "pair")

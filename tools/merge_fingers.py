@@ -53,15 +53,34 @@ def transistor(number, card):
     return words[0], words[1], words[2], words[3], words[4], words[5], sizes
 
 
-def merge(text):
+def ports(text, name):
+    """Port names of subcircuit name in a netlist."""
+    for _, card in cards(text):
+        words = card.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise MergeError(f"no subcircuit {name}")
+
+
+def merge(text, name=None, order_of_ports=None):
     """The netlist with every group of parallel fingers written as one device, other cards unchanged.
 
     A merged device takes the place of its group's first finger. Fingers whose drain and source are swapped
-    against that first one are added with their junctions swapped.
+    against that first one are added with their junctions swapped. With name and order_of_ports, the first
+    .subckt line is written anew with them, because a flattened cell carries no ports of its own.
     """
     groups = {}
     order = []
+    nets = set()
+    header = None
     for number, card in cards(text):
+        if order_of_ports is not None and header is None and card.lower().startswith(".subckt"):
+            header = f".subckt {name} {' '.join(order_of_ports)}"
+            order.append(header)
+            continue
+        words = card.split()
+        if words and words[0][0] in "xXcCrR":
+            nets.update(words[1:3] if words[0][0] in "cCrR" else words[1:5])
         device = transistor(number, card)
         if device is None:
             order.append(card)
@@ -82,6 +101,12 @@ def merge(text):
         group["ps"] += sizes["pd" if swapped else "ps"]
     if not groups:
         raise MergeError("the netlist holds no transistor")
+    if order_of_ports is not None:
+        if header is None:
+            raise MergeError("the netlist holds no .subckt line")
+        absent = [port for port in order_of_ports if port not in nets]
+        if absent:
+            raise MergeError(f"no device or capacitor reaches the ports {', '.join(absent)}")
     lines = []
     for entry in order:
         if isinstance(entry, str):
@@ -99,12 +124,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/merge_fingers.py")
     parser.add_argument("extracted", help="netlist with one device a finger")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--schematic", help="netlist whose subcircuit gives the name and order of the ports")
+    parser.add_argument("--cell", help="that subcircuit's name")
     arguments = parser.parse_args(argv)
     try:
-        path = Path(arguments.extracted)
-        if not path.is_file():
-            raise MergeError(f"{path}: no such file")
-        text, fingers, devices = merge(path.read_text())
+        if (arguments.schematic is None) != (arguments.cell is None):
+            raise MergeError("--schematic and --cell go together")
+        order_of_ports = None
+        for path in filter(None, (arguments.extracted, arguments.schematic)):
+            if not Path(path).is_file():
+                raise MergeError(f"{path}: no such file")
+        if arguments.schematic:
+            order_of_ports = ports(Path(arguments.schematic).read_text(), arguments.cell)
+        text, fingers, devices = merge(Path(arguments.extracted).read_text(), arguments.cell, order_of_ports)
     except MergeError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
