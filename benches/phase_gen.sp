@@ -10,10 +10,14 @@ vss vss 0 0
 
 * clock at the port's limits, 50 ohm a side, starting high
 * clock_sign=1 gives 51 % duty with clkp 10 mV above clkn, and -1 gives 49 % with clkp 10 mV below.
+* A run takes one sign, which signoff sets from the rows' clock_sign.
 vclkp clkp_src 0 pulse({1.5+offset/2} {1.1+offset/2} {tclk/2} {edge} {edge} {low_width} {tclk})
 vclkn clkn_src 0 pulse({1.1-offset/2} {1.5-offset/2} {tclk/2} {edge} {edge} {low_width} {tclk})
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
+
+* sign for the control block, which names the run's file after it
+.csparam clock_sign={clock_sign}
 
 * reference current, fed apart from vdd so that ipg_ma is the block alone
 vref_supply ref_supply 0 {vdd}
@@ -57,25 +61,22 @@ cwire_lo7 lo7 vss 10f
 set wr_singlescale
 set wr_vecnames
 
-foreach sign 1 -1
-  alterparam clock_sign=$sign
-  if $sign > 0
-    set side = pos
-  else
-    set side = neg
-  end
-  reset
-  tran 10p 90n 60n
-  meas tran trim_late find v(xpg.duty_trim) at=89.9n
-  echo "duty_trim_{$side}_v = $&trim_late"
-  let supply = v(vdd)
-  let isup = i(vsup)
-  foreach line 0 1 2 3 4 5 6 7
-    let line$line = v(lo$line)
-  end
-  wrdata phase_gen_{$side}.txt supply isup line0 line1 line2 line3 line4 line5 line6 line7
-  destroy all
+if clock_sign > 0
+  set side = pos
+else
+  set side = neg
 end
+
+tran 10p 90n 60n
+meas tran trim_late find v(xpg.duty_trim) at=89.9n
+echo "duty_trim_{$side}_v = $&trim_late"
+
+let supply = v(vdd)
+let isup = i(vsup)
+foreach line 0 1 2 3 4 5 6 7
+  let line$line = v(lo$line)
+end
+wrdata phase_gen_{$side}.txt supply isup line0 line1 line2 line3 line4 line5 line6 line7
 rusage
 .endc
 

@@ -391,24 +391,35 @@ def phases(path):
     }
 
 
-def phase_gen(folder):
-    """Figures of the phase generator's block deck, the worse of the clock port's two signs of error."""
-    found = {sign: phases(Path(folder) / f"phase_gen_{sign}.txt") for sign in CLOCK_SIGNS}
-    figures = {}
-    for sign in CLOCK_SIGNS:
-        figures[f"oe_shift_{sign}_ps"] = found[sign]["shift_ps"]
-        for index, value in enumerate(found[sign]["quad_ps"]):
-            figures[f"quad{index}_{sign}_ps"] = value
-    figures["oe_shift_ps"] = worst((abs(each["shift_ps"]) for each in found.values()), lowest=False)
-    figures["oe_shift_deg"] = worst((abs(each["shift_deg"]) for each in found.values()), lowest=False)
-    figures["quad_skew_ps"] = worst((each["skew_ps"] for each in found.values()), lowest=False)
-    figures["phase_err_deg"] = worst((each["phase_err_deg"] for each in found.values()), lowest=False)
-    figures["duty_min_pct"] = worst(float(numpy.min(each["duty_pct"])) for each in found.values())
-    figures["duty_max_pct"] = worst((float(numpy.max(each["duty_pct"])) for each in found.values()), lowest=False)
-    figures["swing_min_v"] = worst(each["swing_v"] for each in found.values())
-    figures["rise_max_ps"] = worst((each["edge_rise_ps"] for each in found.values()), lowest=False)
-    figures["fall_max_ps"] = worst((each["edge_fall_ps"] for each in found.values()), lowest=False)
-    figures["ipg_ma"] = worst((each["current_ma"] for each in found.values()), lowest=False)
+def clock_side(sign):
+    """File suffix of a clock sign: pos for 1 (51 % duty, +10 mV), neg for -1 (49 %, -10 mV)."""
+    sides = {1: "pos", -1: "neg"}
+    try:
+        value = float(sign)
+    except (TypeError, ValueError):
+        value = None
+    if value not in sides:
+        raise ReadError(f"clock sign {sign!r} is neither 1 nor -1")
+    return sides[value]
+
+
+def phase_gen(folder, sign):
+    """Figures of the phase generator's block deck, from its one run at the given clock sign."""
+    side = clock_side(sign)
+    found = phases(Path(folder) / f"phase_gen_{side}.txt")
+    figures = {f"oe_shift_{side}_ps": found["shift_ps"]}
+    for index, value in enumerate(found["quad_ps"]):
+        figures[f"quad{index}_{side}_ps"] = value
+    figures["oe_shift_ps"] = abs(found["shift_ps"])
+    figures["oe_shift_deg"] = abs(found["shift_deg"])
+    figures["quad_skew_ps"] = found["skew_ps"]
+    figures["phase_err_deg"] = found["phase_err_deg"]
+    figures["duty_min_pct"] = worst(found["duty_pct"])
+    figures["duty_max_pct"] = worst(found["duty_pct"], lowest=False)
+    figures["swing_min_v"] = found["swing_v"]
+    figures["rise_max_ps"] = found["edge_rise_ps"]
+    figures["fall_max_ps"] = found["edge_fall_ps"]
+    figures["ipg_ma"] = found["current_ma"]
     return figures
 
 
@@ -418,14 +429,20 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="simulation temperature in C, for the noise bench")
+    parser.add_argument("--sign", default=os.environ.get("SIGNOFF_CLOCK_SIGN"),
+                        help="clock sign of the run, 1 or -1, for the phase generator bench")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "noise":
             if arguments.temp is None:
                 raise ReadError("the noise figure needs --temp or SIGNOFF_TEMP")
             figures = noise(arguments.folder, float(arguments.temp))
+        elif arguments.bench == "phase_gen":
+            if arguments.sign is None:
+                raise ReadError("the phase generator figures need --sign or SIGNOFF_CLOCK_SIGN")
+            figures = phase_gen(arguments.folder, arguments.sign)
         else:
-            readers = {"channel": channel, "function": function, "bandwidth": bandwidth, "phase_gen": phase_gen}
+            readers = {"channel": channel, "function": function, "bandwidth": bandwidth}
             figures = readers[arguments.bench](arguments.folder)
     except ReadError as error:
         print(f"carmix.reader: {error}", file=sys.stderr)

@@ -163,58 +163,126 @@ def test_swapped_i_and_q_at_one_sign_fail(tmp_path):
         figures(tmp_path, negative={"sense": +1})
 
 
+@pytest.mark.parametrize("sign, side", [(1, "pos"), (-1, "neg")])
 @pytest.mark.parametrize("shift", [2e-12, -2e-12, 4e-12])
-def test_odd_against_even_shift_is_recovered_with_its_sign(tmp_path, shift):
+def test_odd_against_even_shift_is_recovered_with_its_sign(tmp_path, shift, sign, side):
     synthetic.phase_folder(tmp_path, shift=shift)
-    found = reader.phase_gen(tmp_path)
-    assert found["oe_shift_pos_ps"] == pytest.approx(shift * 1e12, abs=0.05)
+    found = reader.phase_gen(tmp_path, sign)
+    assert found[f"oe_shift_{side}_ps"] == pytest.approx(shift * 1e12, abs=0.05)
     assert found["oe_shift_ps"] == pytest.approx(abs(shift) * 1e12, abs=0.05)
     assert found["oe_shift_deg"] == pytest.approx(abs(shift) * reader.LO_HZ * 360, abs=0.01)
     assert found["quad_skew_ps"] == pytest.approx(0, abs=0.05)
 
 
-@pytest.mark.parametrize("shifts", [(1e-12, 3e-12), (3e-12, 1e-12)])
-def test_shift_is_the_worse_clock_sign_in_either_order(tmp_path, shifts):
-    synthetic.phase_folder(tmp_path, shift=shifts[0], negative={"shift": -shifts[1]})
-    assert reader.phase_gen(tmp_path)["oe_shift_ps"] == pytest.approx(3.0, abs=0.05)
+def test_each_sign_reads_its_own_file(tmp_path):
+    synthetic.phase_folder(tmp_path, shift=1e-12, current=3.3e-3, negative={"shift": -3e-12, "current": 3.0e-3})
+    positive, negative = reader.phase_gen(tmp_path, 1), reader.phase_gen(tmp_path, -1)
+    assert positive["oe_shift_pos_ps"] == pytest.approx(1.0, abs=0.05)
+    assert positive["oe_shift_ps"] == pytest.approx(1.0, abs=0.05)
+    assert positive["ipg_ma"] == pytest.approx(3.3, rel=1e-3)
+    assert "oe_shift_neg_ps" not in positive
+    assert negative["oe_shift_neg_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert negative["oe_shift_ps"] == pytest.approx(3.0, abs=0.05)
+    assert negative["ipg_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert "oe_shift_pos_ps" not in negative
+
+
+@pytest.mark.parametrize("sign", [0, 2, 0.5, "", "pos", None])
+def test_unknown_clock_sign_fails(tmp_path, sign):
+    synthetic.phase_folder(tmp_path)
+    with pytest.raises(reader.ReadError, match="neither 1 nor -1"):
+        reader.phase_gen(tmp_path, sign)
 
 
 def test_quad_skew_is_what_the_shift_leaves(tmp_path):
     synthetic.phase_folder(tmp_path, quads=(1e-12, 0.5e-12, -1e-12, 0.5e-12))
-    found = reader.phase_gen(tmp_path)
+    found = reader.phase_gen(tmp_path, 1)
     assert found["oe_shift_ps"] == pytest.approx(0.5, abs=0.05)
     assert found["quad_skew_ps"] == pytest.approx(1.0, abs=0.05)
 
 
 def test_duty_and_current_are_read(tmp_path):
-    synthetic.phase_folder(tmp_path, duty=0.49, current=3.3e-3, negative={"duty": 0.52})
-    found = reader.phase_gen(tmp_path)
+    synthetic.phase_folder(tmp_path, duty=0.49, current=3.3e-3)
+    found = reader.phase_gen(tmp_path, 1)
     assert found["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
-    assert found["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+    assert found["duty_max_pct"] == pytest.approx(49.0, abs=0.05)
     assert found["ipg_ma"] == pytest.approx(3.3, rel=1e-3)
     assert found["swing_min_v"] == pytest.approx(1.8, abs=0.01)
 
 
+def test_half_supply_halves_the_swing(tmp_path):
+    synthetic.phase_folder(tmp_path, supply=0.9)
+    assert reader.phase_gen(tmp_path, 1)["swing_min_v"] == pytest.approx(0.9, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(1, 6), (6, 1)])
+def test_duty_extremes_are_the_lines_in_either_order(tmp_path, low, high):
+    duty = [0.5] * 8
+    duty[low], duty[high] = 0.49, 0.52
+    synthetic.phase_folder(tmp_path, duty=duty)
+    found = reader.phase_gen(tmp_path, -1)
+    assert found["duty_min_pct"] == pytest.approx(49.0, abs=0.05)
+    assert found["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+
+
+@pytest.mark.parametrize("weak, other", [(3, 6), (6, 3)])
+def test_swing_is_the_weakest_line_in_either_order(tmp_path, weak, other):
+    highs = [1.8] * 8
+    highs[weak], highs[other] = 1.7, 1.75
+    synthetic.phase_folder(tmp_path, highs=highs)
+    assert reader.phase_gen(tmp_path, 1)["swing_min_v"] == pytest.approx(1.7, abs=0.01)
+
+
+@pytest.mark.parametrize("late, early", [(2, 5), (5, 2)])
+def test_phase_error_is_the_worst_line_in_either_order(tmp_path, late, early):
+    lines = [0.0] * 8
+    lines[late], lines[early] = 2e-12, -4e-12
+    synthetic.phase_folder(tmp_path, lines=lines)
+    found = reader.phase_gen(tmp_path, 1)
+    assert found["phase_err_deg"] == pytest.approx(4e-12 * reader.LO_HZ * 360, abs=0.01)
+
+
 def test_swapped_lines_show_as_phase_error(tmp_path):
     synthetic.phase_folder(tmp_path, order=(0, 3, 2, 1, 4, 5, 6, 7))
-    assert reader.phase_gen(tmp_path)["phase_err_deg"] > 80
+    assert reader.phase_gen(tmp_path, 1)["phase_err_deg"] > 80
 
 
 def test_stuck_line_fails(tmp_path):
     synthetic.phase_folder(tmp_path)
     synthetic.phase_run(tmp_path / "phase_gen_neg.txt", stop=62e-9)
     with pytest.raises(reader.ReadError, match="rises"):
-        reader.phase_gen(tmp_path)
+        reader.phase_gen(tmp_path, -1)
 
 
-def test_phase_files_missing_or_garbled_fail(tmp_path):
+@pytest.mark.parametrize("sign, side", [(1, "pos"), (-1, "neg")])
+def test_phase_files_missing_or_garbled_fail(tmp_path, sign, side):
     synthetic.phase_folder(tmp_path)
-    (tmp_path / "phase_gen_neg.txt").unlink()
-    with pytest.raises(reader.ReadError, match="no such file"):
-        reader.phase_gen(tmp_path)
-    shutil.copy(CASES / "garbled_run.txt", tmp_path / "phase_gen_neg.txt")
+    (tmp_path / f"phase_gen_{side}.txt").unlink()
+    with pytest.raises(reader.ReadError, match=f"phase_gen_{side}.txt: no such file"):
+        reader.phase_gen(tmp_path, sign)
+    shutil.copy(CASES / "garbled_run.txt", tmp_path / f"phase_gen_{side}.txt")
     with pytest.raises(reader.ReadError):
-        reader.phase_gen(tmp_path)
+        reader.phase_gen(tmp_path, sign)
+
+
+def test_phase_gen_command_reads_the_sign_from_the_environment(tmp_path, capsys, monkeypatch):
+    synthetic.phase_folder(tmp_path, shift=1e-12, negative={"shift": -3e-12})
+    monkeypatch.setenv("SIGNOFF_CLOCK_SIGN", "-1")
+    assert reader.main(["phase_gen", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["oe_shift_neg_ps"]) == pytest.approx(-3.0, abs=0.05)
+    assert "oe_shift_pos_ps" not in printed
+    assert reader.main(["phase_gen", str(tmp_path), "--sign", "1"]) == 0
+    assert "oe_shift_pos_ps = " in capsys.readouterr().out
+
+
+def test_phase_gen_command_needs_a_sign(tmp_path, capsys, monkeypatch):
+    synthetic.phase_folder(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CLOCK_SIGN", raising=False)
+    assert reader.main(["phase_gen", str(tmp_path)]) == 1
+    assert "SIGNOFF_CLOCK_SIGN" in capsys.readouterr().err
+    assert reader.main(["phase_gen", str(tmp_path), "--sign", "0"]) == 1
+    assert "neither 1 nor -1" in capsys.readouterr().err
 
 
 def _drop_column(path, name):

@@ -99,24 +99,29 @@ def bandwidth_folder(folder, corner_hz=(4e6, 4e6), gain=20.0, amplitude=0.01):
             "vin": amplitude * numpy.sin(2 * math.pi * (LO_HZ + offset) * time), "mark": numpy.ones_like(time)})
 
 
-def phase_run(path, shift=0.0, quads=(0.0, 0.0, 0.0, 0.0), duty=0.5, order=tuple(range(8)), supply=1.8,
-              current=3.3e-3, edge=40e-12, start=60e-9, stop=90e-9, step=5e-12):
+def phase_run(path, shift=0.0, quads=(0.0, 0.0, 0.0, 0.0), lines=(0.0,) * 8, duty=0.5, highs=None,
+              order=tuple(range(8)), supply=1.8, current=3.3e-3, edge=40e-12, start=60e-9, stop=90e-9, step=5e-12):
     """The phase generator deck's lines: line k rises k eighths of an LO period after lo0, quad k's lines
-    (k and k+4) are moved by quads[k], the odd lines by shift more, and order[k] names the line written as k."""
+    (k and k+4) are moved by quads[k], line k by lines[k] and the odd lines by shift more, and order[k] names the
+    line written as k. duty is one duty cycle or one a line, and highs gives each line's high level in place
+    of the supply."""
     period = 1 / LO_HZ
+    duties = numpy.broadcast_to(duty, (8,))
+    levels = numpy.full(8, supply) if highs is None else numpy.asarray(highs)
     time = numpy.arange(start, stop + step / 2, step)
     columns = {"time": time, "supply": numpy.full_like(time, supply), "isup": numpy.full_like(time, -current)}
     for line in range(8):
         source = order[line]
-        delay = source * period / 8 + quads[source % 4] + (shift if source % 2 else 0.0)
+        delay = source * period / 8 + quads[source % 4] + lines[source] + (shift if source % 2 else 0.0)
         phase = numpy.mod(time - delay, period)
-        high = duty * period
+        high = duties[source] * period
         level = numpy.clip(phase / edge, 0, 1) * (phase < high) + numpy.clip(1 - (phase - high) / edge, 0, 1) * (phase >= high)
-        columns[f"line{line}"] = supply * level
+        columns[f"line{line}"] = levels[source] * level
     _write(path, columns)
 
 
 def phase_folder(folder, negative=None, **options):
-    """Both files of the phase generator deck, alike unless negative gives the -1 sign's own options."""
+    """The files of the phase generator deck's runs at both clock signs, alike unless negative gives the -1
+    sign's own options."""
     phase_run(folder / "phase_gen_pos.txt", **options)
     phase_run(folder / "phase_gen_neg.txt", **{**options, **(negative or {})})

@@ -144,9 +144,11 @@ it the crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst)
 row lo_odd_even_shift_sigma holds the corrector's own mismatch to 1 ps sigma over 30 samples.
 The corrector starts from preset levels in every transient deck and settles within the first 60 ns. Every deck
 that drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
--10 mV), reading the worse of the two, the phase generator deck at both signs, the function deck at 51 %
-and +10 mV, and the bandwidth and noise decks at the sign that reads the lower bandwidth (the figures differ by
-0.03 % and 0 dB between signs at tt).
+-10 mV), reading the worse of the two, the phase generator deck at both signs in separate runs, the function
+deck at 51 % and +10 mV, and the bandwidth and noise decks at the sign that reads the lower bandwidth (the
+figures differ by 0.03 % and 0 dB between signs at tt). The phase generator's rows set the sign of each of its
+runs (clock_sign, 1 or -1). The 30 mismatch samples of lo_odd_even_shift_sigma run at 51 % and +10 mV only, and
+every other row of the bench is held at both signs at each of its corners.
 
 The channel and bandwidth decks simulate the whole channel once for each clock sign, with no tone, and record
 its eight LO lines from t=0. Their no-tone and tone transients then run on a second circuit in which those
