@@ -1,10 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
+# a python with the klayout module
+PYTHON_EXE ?= python3
 CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending clean
+.PHONY: test channel bench check crossings mismatch cost pending layout plot clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +37,21 @@ mismatch:
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:
 	$(PYTHON) tools/cost.py build/signoff/carmix
+
+# the drawn core, from the Magic script
+layout: build/layout/hr_core.gds
+
+build/layout/hr_core.gds: layout/hr_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/hr_core.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+plot: doc/hr_core_layout.png
+
+doc/hr_core_layout.png: build/layout/hr_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 clean:
 	rm -rf build
