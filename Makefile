@@ -7,31 +7,32 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending layout plot clean
+.PHONY: test channel bench check crossings mismatch cost pending layout extract plot clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-channel:
+channel: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=supply CORNER=slow_cold
-bench:
+bench: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending
+check: test pending extract
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 # crossing corners, outside CI
-crossings:
+crossings: extract
 	$(SIGNOFF) run crossings/crossings.toml -j $(JOBS)
 
 # 30-sample channel run at typical, outside CI
-mismatch:
+mismatch: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
@@ -47,6 +48,15 @@ build/layout/hr_core.gds: layout/hr_core.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/hr_core.tcl < /dev/null > magic.log 2>&1
 	test -s $@
+
+# the core's own extraction with parallel fingers merged, which the channel decks simulate
+extract: build/extracted/hr_core_merged.spice
+
+build/extracted/hr_core_merged.spice: build/layout/hr_core.gds layout/extract.tcl tools/merge_fingers.py circuits/hr_core.spice
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	mkdir -p build/extracted
+	$(PYTHON) tools/merge_fingers.py build/layout/hr_core_fingers.spice $@ --schematic circuits/hr_core.spice --cell hr_core
 
 plot: doc/hr_core_layout.png
 
