@@ -1,6 +1,6 @@
 carmix core: cell transconductances and weight ratios of hr_core, switches parked
 .param runit=40k cunit=0.4p
-.param couple=1 parked=0
+.param couple=1 parked=0 gate_ac=1 line_ac=0 probe=0
 
 vsup vdd 0 {vdd}
 
@@ -12,8 +12,8 @@ cdecaptrip vtrip 0 4p
 * gates at vtrip with a differential 433 MHz drive
 ebiasp biasp 0 vtrip 0 1
 ebiasn biasn 0 vtrip 0 1
-vgp gp biasp dc 0 ac 0.5
-vgn gn biasn dc 0 ac 0.5 180
+vgp gp biasp dc 0 ac {0.5*gate_ac}
+vgn gn biasn dc 0 ac {0.5*gate_ac} 180
 
 xcore vddgm 0 gp gn vtrip oim45p oim45n oi0p oi0n oip45p oip45n oq45p oq45n oq90p oq90n oq135p oq135n
 + sim45p sim45n si0p si0n sip45p sip45n sq45p sq45n sq90p sq90n sq135p sq135n
@@ -65,40 +65,78 @@ ccoupleq135n oq135n cq135n {5*cunit*couple}
 vsenseq135n cq135n sq135n 0
 
 * parked lo, lo0 to lo3 high, or lo4 to lo7 high with parked=1
-vlo0 lo0 0 dc {(1-parked)*vdd} ac 0
-vlo1 lo1 0 dc {(1-parked)*vdd} ac 0
-vlo2 lo2 0 dc {(1-parked)*vdd} ac 0
-vlo3 lo3 0 dc {(1-parked)*vdd} ac 0
-vlo4 lo4 0 dc {parked*vdd} ac 0
-vlo5 lo5 0 dc {parked*vdd} ac 0
-vlo6 lo6 0 dc {parked*vdd} ac 0
-vlo7 lo7 0 dc {parked*vdd} ac 0
+vlo0 lo0 0 dc {(1-parked)*vdd} ac {line_ac}
+vlo1 lo1 0 dc {(1-parked)*vdd} ac {line_ac}
+vlo2 lo2 0 dc {(1-parked)*vdd} ac {line_ac}
+vlo3 lo3 0 dc {(1-parked)*vdd} ac {line_ac}
+vlo4 lo4 0 dc {parked*vdd} ac {line_ac}
+vlo5 lo5 0 dc {parked*vdd} ac {line_ac}
+vlo6 lo6 0 dc {parked*vdd} ac {line_ac}
+vlo7 lo7 0 dc {parked*vdd} ac {line_ac}
 
 * probes for the cell output and quad input loads
-iprobeoim45p 0 oim45p dc 0 ac 0
-iprobeoim45n 0 oim45n dc 0 ac 0
-iprobeoi0p 0 oi0p dc 0 ac 0
-iprobeoi0n 0 oi0n dc 0 ac 0
-iprobeoip45p 0 oip45p dc 0 ac 0
-iprobeoip45n 0 oip45n dc 0 ac 0
-iprobeoq45p 0 oq45p dc 0 ac 0
-iprobeoq45n 0 oq45n dc 0 ac 0
-iprobeoq90p 0 oq90p dc 0 ac 0
-iprobeoq90n 0 oq90n dc 0 ac 0
-iprobeoq135p 0 oq135p dc 0 ac 0
-iprobeoq135n 0 oq135n dc 0 ac 0
-iprobesim45p 0 sim45p dc 0 ac 0
-iprobesim45n 0 sim45n dc 0 ac 0
-iprobesi0p 0 si0p dc 0 ac 0
-iprobesi0n 0 si0n dc 0 ac 0
-iprobesip45p 0 sip45p dc 0 ac 0
-iprobesip45n 0 sip45n dc 0 ac 0
-iprobesq45p 0 sq45p dc 0 ac 0
-iprobesq45n 0 sq45n dc 0 ac 0
-iprobesq90p 0 sq90p dc 0 ac 0
-iprobesq90n 0 sq90n dc 0 ac 0
-iprobesq135p 0 sq135p dc 0 ac 0
-iprobesq135n 0 sq135n dc 0 ac 0
+* With probe=1 every cell output is held at vtrip and every quad input at the baseband level, each
+* through its own source, the p nets driven in phase and the n nets in antiphase as the signal drives them.
+eprobeoim45p baseoim45p 0 vtrip 0 1
+vprobeoim45p driveoim45p baseoim45p dc 0 ac {probe}
+rprobeoim45p driveoim45p oim45p {probe > 0 ? 1m : 1t}
+eprobeoim45n baseoim45n 0 vtrip 0 1
+vprobeoim45n driveoim45n baseoim45n dc 0 ac {probe} 180
+rprobeoim45n driveoim45n oim45n {probe > 0 ? 1m : 1t}
+eprobeoi0p baseoi0p 0 vtrip 0 1
+vprobeoi0p driveoi0p baseoi0p dc 0 ac {probe}
+rprobeoi0p driveoi0p oi0p {probe > 0 ? 1m : 1t}
+eprobeoi0n baseoi0n 0 vtrip 0 1
+vprobeoi0n driveoi0n baseoi0n dc 0 ac {probe} 180
+rprobeoi0n driveoi0n oi0n {probe > 0 ? 1m : 1t}
+eprobeoip45p baseoip45p 0 vtrip 0 1
+vprobeoip45p driveoip45p baseoip45p dc 0 ac {probe}
+rprobeoip45p driveoip45p oip45p {probe > 0 ? 1m : 1t}
+eprobeoip45n baseoip45n 0 vtrip 0 1
+vprobeoip45n driveoip45n baseoip45n dc 0 ac {probe} 180
+rprobeoip45n driveoip45n oip45n {probe > 0 ? 1m : 1t}
+eprobeoq45p baseoq45p 0 vtrip 0 1
+vprobeoq45p driveoq45p baseoq45p dc 0 ac {probe}
+rprobeoq45p driveoq45p oq45p {probe > 0 ? 1m : 1t}
+eprobeoq45n baseoq45n 0 vtrip 0 1
+vprobeoq45n driveoq45n baseoq45n dc 0 ac {probe} 180
+rprobeoq45n driveoq45n oq45n {probe > 0 ? 1m : 1t}
+eprobeoq90p baseoq90p 0 vtrip 0 1
+vprobeoq90p driveoq90p baseoq90p dc 0 ac {probe}
+rprobeoq90p driveoq90p oq90p {probe > 0 ? 1m : 1t}
+eprobeoq90n baseoq90n 0 vtrip 0 1
+vprobeoq90n driveoq90n baseoq90n dc 0 ac {probe} 180
+rprobeoq90n driveoq90n oq90n {probe > 0 ? 1m : 1t}
+eprobeoq135p baseoq135p 0 vtrip 0 1
+vprobeoq135p driveoq135p baseoq135p dc 0 ac {probe}
+rprobeoq135p driveoq135p oq135p {probe > 0 ? 1m : 1t}
+eprobeoq135n baseoq135n 0 vtrip 0 1
+vprobeoq135n driveoq135n baseoq135n dc 0 ac {probe} 180
+rprobeoq135n driveoq135n oq135n {probe > 0 ? 1m : 1t}
+vprobesim45p drivesim45p 0 dc 0.6 ac {probe}
+rprobesim45p drivesim45p sim45p {probe > 0 ? 1m : 1t}
+vprobesim45n drivesim45n 0 dc 0.6 ac {probe} 180
+rprobesim45n drivesim45n sim45n {probe > 0 ? 1m : 1t}
+vprobesi0p drivesi0p 0 dc 0.6 ac {probe}
+rprobesi0p drivesi0p si0p {probe > 0 ? 1m : 1t}
+vprobesi0n drivesi0n 0 dc 0.6 ac {probe} 180
+rprobesi0n drivesi0n si0n {probe > 0 ? 1m : 1t}
+vprobesip45p drivesip45p 0 dc 0.6 ac {probe}
+rprobesip45p drivesip45p sip45p {probe > 0 ? 1m : 1t}
+vprobesip45n drivesip45n 0 dc 0.6 ac {probe} 180
+rprobesip45n drivesip45n sip45n {probe > 0 ? 1m : 1t}
+vprobesq45p drivesq45p 0 dc 0.6 ac {probe}
+rprobesq45p drivesq45p sq45p {probe > 0 ? 1m : 1t}
+vprobesq45n drivesq45n 0 dc 0.6 ac {probe} 180
+rprobesq45n drivesq45n sq45n {probe > 0 ? 1m : 1t}
+vprobesq90p drivesq90p 0 dc 0.6 ac {probe}
+rprobesq90p drivesq90p sq90p {probe > 0 ? 1m : 1t}
+vprobesq90n drivesq90n 0 dc 0.6 ac {probe} 180
+rprobesq90n drivesq90n sq90n {probe > 0 ? 1m : 1t}
+vprobesq135p drivesq135p 0 dc 0.6 ac {probe}
+rprobesq135p drivesq135p sq135p {probe > 0 ? 1m : 1t}
+vprobesq135n drivesq135n 0 dc 0.6 ac {probe} 180
+rprobesq135n drivesq135n sq135n {probe > 0 ? 1m : 1t}
 
 * tia virtual grounds at vcm
 vbbip bbip 0 0.6
@@ -107,8 +145,8 @@ vbbqp bbqp 0 0.6
 vbbqn bbqn 0 0.6
 
 .save v(vddgm) v(vtrip) v(gp) v(gn) i(vlo0) i(vlo1) i(vlo2) i(vlo3) i(vlo4) i(vlo5) i(vlo6) i(vlo7)
-+ v(oim45p) v(oim45n) v(oi0p) v(oi0n) v(oip45p) v(oip45n) v(oq45p) v(oq45n) v(oq90p) v(oq90n) v(oq135p) v(oq135n)
-+ v(sim45p) v(sim45n) v(si0p) v(si0n) v(sip45p) v(sip45n) v(sq45p) v(sq45n) v(sq90p) v(sq90n) v(sq135p) v(sq135n)
++ i(vprobeoim45p) i(vprobeoim45n) i(vprobeoi0p) i(vprobeoi0n) i(vprobeoip45p) i(vprobeoip45n) i(vprobeoq45p) i(vprobeoq45n) i(vprobeoq90p) i(vprobeoq90n) i(vprobeoq135p) i(vprobeoq135n)
++ i(vprobesim45p) i(vprobesim45n) i(vprobesi0p) i(vprobesi0n) i(vprobesip45p) i(vprobesip45n) i(vprobesq45p) i(vprobesq45n) i(vprobesq90p) i(vprobesq90n) i(vprobesq135p) i(vprobesq135n)
 + i(vsenseim45p) i(vsenseim45n) i(vsensei0p) i(vsensei0n) i(vsenseip45p) i(vsenseip45n)
 + i(vsenseq45p) i(vsenseq45n) i(vsenseq90p) i(vsenseq90n) i(vsenseq135p) i(vsenseq135n)
 
@@ -152,19 +190,17 @@ echo "centre_ratio_err_pct = $&centre_ratio_err_pct"
 echo "iq_mismatch_pct = $&iq_mismatch_pct"
 echo "gm_unit_ms = $&gm_unit_ms"
 * line loads
-* Each line is driven alone from its bench source at 1 GHz, the gate drive quiet, in both parked states, so
-* every line is read once high and once low while every quad keeps one pair of switches on. The real part
-* of a line's impedance is the series resistance of its route and gates, the imaginary part of its
+* Every line is driven alike from its bench source at 1 GHz, in both parked states, so each reads its load to
+* everything but the other lines once high and once low while every quad keeps one pair of switches on. The
+* real part of a line's impedance is the series resistance of its route and gates, the imaginary part of its
 * admittance its capacitance.
-alter @vgp[acmag] = 0
-alter @vgn[acmag] = 0
+alterparam gate_ac=0
+alterparam line_ac=1
 foreach parked 0 1
   alterparam parked=$parked
   reset
-  op
+  ac lin 1 1g 1g
   foreach line 0 1 2 3 4 5 6 7
-    alter @vlo{$line}[acmag] = 1
-    ac lin 1 1g 1g
     let admittance = -i(vlo{$line})
     let ohm = real(1/admittance)
     let femto = imag(admittance)/(2*pi*1e9)*1e15
@@ -177,7 +213,6 @@ foreach parked 0 1
     set c{$level}{$line} = "$&femto"
     echo "lo{$line}_{$level}_r_ohm = $&ohm"
     echo "lo{$line}_{$level}_c_ff = $&femto"
-    alter @vlo{$line}[acmag] = 0
   end
 end
 compose high_c values $chigh0 $chigh1 $chigh2 $chigh3 $chigh4 $chigh5 $chigh6 $chigh7
@@ -198,22 +233,22 @@ echo "lo_cap_spread_pct = $&lo_cap_spread_pct"
 echo "lo_res_spread_ohm = $&lo_res_spread_ohm"
 
 * output and input pair loads
-* The bench's coupling capacitors are opened, so each cell output is read on its own core net and each
-* quad input on its switches alone, one pair of them on, alike on both sides of a pair.
+* The bench's coupling capacitors are opened, and every cell output and quad input is driven through its
+* probe, the p nets against the n nets, so each net reads its load in the differential mode.
+alterparam line_ac=0
 alterparam parked=0
 alterparam couple=1e-6
+alterparam probe=1
 reset
-op
+ac lin 1 1g 1g
 foreach cell im45 i0 ip45 q45 q90 q135
   foreach net o s
-    foreach side p n
-      alter @iprobe{$net}{$cell}{$side}[acmag] = 1
-      ac lin 1 1g 1g
-      let femto = imag(1/v({$net}{$cell}{$side}))/(2*pi*1e9)*1e15
-      set c{$net}{$side} = "$&femto"
-      echo "{$net}{$cell}{$side}_c_ff = $&femto"
-      alter @iprobe{$net}{$cell}{$side}[acmag] = 0
-    end
+    let femto_p = imag(-i(vprobe{$net}{$cell}p))/(2*pi*1e9)*1e15
+    let femto_n = imag(i(vprobe{$net}{$cell}n))/(2*pi*1e9)*1e15
+    set c{$net}p = "$&femto_p"
+    set c{$net}n = "$&femto_n"
+    echo "{$net}{$cell}p_c_ff = $&femto_p"
+    echo "{$net}{$cell}n_c_ff = $&femto_n"
   end
   let out_diff = abs($cop - $con)
   let in_diff = abs($csp - $csn)
