@@ -64,15 +64,15 @@ rloadq135n oq135n vtrip {runit/5}
 ccoupleq135n oq135n cq135n {5*cunit*couple}
 vsenseq135n cq135n sq135n 0
 
-* parked lo, lo0 to lo3 high, or lo4 to lo7 high with parked=1
-vlo0 lo0 0 dc {(1-parked)*vdd} ac {line_ac}
-vlo1 lo1 0 dc {(1-parked)*vdd} ac {line_ac}
-vlo2 lo2 0 dc {(1-parked)*vdd} ac {line_ac}
-vlo3 lo3 0 dc {(1-parked)*vdd} ac {line_ac}
-vlo4 lo4 0 dc {parked*vdd} ac {line_ac}
-vlo5 lo5 0 dc {parked*vdd} ac {line_ac}
-vlo6 lo6 0 dc {parked*vdd} ac {line_ac}
-vlo7 lo7 0 dc {parked*vdd} ac {line_ac}
+* parked lo, lo0 to lo3 high, or lo4 to lo7 high with parked=1, every line low with probe=1
+vlo0 lo0 0 dc {(1-parked)*(1-probe)*vdd} ac {line_ac}
+vlo1 lo1 0 dc {(1-parked)*(1-probe)*vdd} ac {line_ac}
+vlo2 lo2 0 dc {(1-parked)*(1-probe)*vdd} ac {line_ac}
+vlo3 lo3 0 dc {(1-parked)*(1-probe)*vdd} ac {line_ac}
+vlo4 lo4 0 dc {parked*(1-probe)*vdd} ac {line_ac}
+vlo5 lo5 0 dc {parked*(1-probe)*vdd} ac {line_ac}
+vlo6 lo6 0 dc {parked*(1-probe)*vdd} ac {line_ac}
+vlo7 lo7 0 dc {parked*(1-probe)*vdd} ac {line_ac}
 
 * probes for the cell output and quad input loads
 * With probe=1 every cell output is held at vtrip and every quad input at the baseband level, each
@@ -233,8 +233,10 @@ echo "lo_cap_spread_pct = $&lo_cap_spread_pct"
 echo "lo_res_spread_ohm = $&lo_res_spread_ohm"
 
 * output and input pair loads
-* The bench's coupling capacitors are opened, and every cell output and quad input is driven through its
-* probe, the p nets against the n nets, so each net reads its load in the differential mode.
+* The bench's coupling capacitors are opened, every switch is off, and every cell output and quad input is
+* driven through its probe, the p nets against the n nets, so each net reads its load in the differential
+* mode. An on switch is left out because at zero drain-source voltage the device model reads up to 6 fF
+* more on a quad input whose switch has unequal source and drain areas.
 alterparam line_ac=0
 alterparam parked=0
 alterparam couple=1e-6
@@ -252,8 +254,12 @@ foreach cell im45 i0 ip45 q45 q90 q135
   end
   let out_diff = abs($cop - $con)
   let in_diff = abs($csp - $csn)
+  let out_mean = ($cop + $con)/2
+  let in_mean = ($csp + $csn)/2
   set out{$cell} = "$&out_diff"
   set in{$cell} = "$&in_diff"
+  set o{$cell} = "$&out_mean"
+  set s{$cell} = "$&in_mean"
 end
 compose out_diffs values $outim45 $outi0 $outip45 $outq45 $outq90 $outq135
 compose in_diffs values $inim45 $ini0 $inip45 $inq45 $inq90 $inq135
@@ -261,6 +267,30 @@ let out_pair_diff_ff = vecmax(out_diffs)
 let in_pair_diff_ff = vecmax(in_diffs)
 echo "out_pair_diff_ff = $&out_pair_diff_ff"
 echo "in_pair_diff_ff = $&in_pair_diff_ff"
+
+* loads against the weights
+* Each cell's output and input load must scale with its units, or the paths' division differs between the
+* centre and side cells at the harmonics and the staircase no longer cancels them.
+let ratios = vector(8)
+let ratios[0] = abs($oi0/$oim45/1.4 - 1)*100
+let ratios[1] = abs($oi0/$oip45/1.4 - 1)*100
+let ratios[2] = abs($oq90/$oq45/1.4 - 1)*100
+let ratios[3] = abs($oq90/$oq135/1.4 - 1)*100
+let ratios[4] = abs($si0/$sim45/1.4 - 1)*100
+let ratios[5] = abs($si0/$sip45/1.4 - 1)*100
+let ratios[6] = abs($sq90/$sq45/1.4 - 1)*100
+let ratios[7] = abs($sq90/$sq135/1.4 - 1)*100
+let load_ratio_err_pct = vecmax(ratios)
+let likes = vector(6)
+let likes[0] = abs($oim45/$oq45 - 1)*100
+let likes[1] = abs($oi0/$oq90 - 1)*100
+let likes[2] = abs($oip45/$oq135 - 1)*100
+let likes[3] = abs($sim45/$sq45 - 1)*100
+let likes[4] = abs($si0/$sq90 - 1)*100
+let likes[5] = abs($sip45/$sq135 - 1)*100
+let load_iq_err_pct = vecmax(likes)
+echo "load_ratio_err_pct = $&load_ratio_err_pct"
+echo "load_iq_err_pct = $&load_iq_err_pct"
 rusage
 .endc
 .end
