@@ -197,6 +197,37 @@ Random quad skew above 2 ps
    against the 3.5 mA row. Neither is kept. With the coupler, converter and latch-load attempts above, the
    target stays open in ``signoff/pending``; the rejection rows it feeds are met with margin.
 
+Core layout
+-----------
+
+Generator devices drawn at the origin
+   The kit's ``mos_draw`` always draws at the origin and ignores the box. Each generator device is drawn in a
+   cell of its own and placed with ``getcell``.
+
+Metal1 area on dummy gate pads
+   Twelve m1.6 errors in KLayout and Magic came from the unconnected 0.31 x 0.23 um gate pads of the dummy
+   fingers, below 0.083 um2. Those pads are drawn 0.31 x 0.36 um.
+
+Floating gates after the bank grew
+   LVS read 59 nfets against 40, and DRC flagged metal2 enclosure of via1: the bus kept a fixed right end
+   after the bank was widened, so the last chains' tap vias fell past the lines. The bank's extent is now
+   computed before the bus is drawn.
+
+Floating tap shields
+   An unnamed net coupled 55 fF to every LO line, because the via1 on the bar joining the tap shields was
+   0.24 um, under the 0.26 um minimum, and made no connection. The bar is 0.4 um with a full via.
+
+Complementary lines coupled through the taps
+   With unshielded metal1 taps at a 0.56 um pitch the lines' wiring spread 8.4 %, because the quad chain
+   puts the taps of a line and its complement side by side (29 to 39 fF between them). A grounded shield
+   between every two taps at a 0.68 um pitch brought the spread to 0.5 %.
+
+Unequal tap spread and baseband pairs
+   With the even lines' dummy gates at the chain ends, the even lines read 15 to 17 Ohm of distributed
+   resistance against 18 to 19 Ohm. Units ordered 0 1 2 3 3 2 1 0 by line pair brought the eight lines
+   within 1.2 %. That order first ended every chain on bbin or bbqn, which put bbip at 139 fF against
+   bbin at 156 fF, and the chain ends were then chosen so each baseband net has 27 diffusion regions.
+
 Benches
 -------
 
