@@ -199,3 +199,63 @@ repairs to the benches and the sign-off made at the same time.
      - tests/test_replay.py (the replayed circuit is the top level less its phase generator); the reader
        refuses a file from the wrong circuit; ``replay_offset_mv`` compares the two circuits' no-tone outputs
        in every channel run; the README's cost section.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+The second design added the duty-cycle corrector, the common duty loop and the LO replay, and the plan's layout
+and model sections were refined for the drawn core. That plan was read again in the same way, and the replay
+was measured against whole-channel runs before the core was drawn. Rows L1 to L3 record hazards met while the
+core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A merged extraction written as one finger's width with m=n draws the mismatch of a single finger,
+       because the kit's mismatch term divides by the device's own width and multiplier. The core rows would
+       read three times their sigma from a netlist artefact that LVS passes.
+     - high
+     - The project extracts the core itself (layout/extract.tcl) and merges parallel fingers into one device
+       of the summed width, the finger count and the summed junctions, with no multiplier
+       (tools/merge_fingers.py, tested in tests/test_merge.py).
+     - Rows core_centre_ratio and core_iq_mismatch, 30 samples on the merged extraction in the channel's
+       configuration; their sigma beside the schematic's in the README.
+   * - 20
+     - The dummy gates on the even LO lines had source and drain on vss, so they inverted near 0.7 V while the
+       real switches invert near 1.45 V, and the even lines' edges took another shape. The phase generator
+       bench loaded every line alike and did not see it. LO line resistance is invisible to a
+       capacitance-only extraction.
+     - high
+     - The dummy gates sit on the baseband nets, six on each TIA input. The phase generator bench loads the
+       lines with hr_core itself. The core's own configuration extracts resistance and capacitance, and the
+       core bench reads each line's series resistance and capacitance.
+     - Rows lo_line_resistance_spread and lo_line_capacitance_spread in signoff/core.toml; the layout fault.
+   * - 21
+     - A replay agreement row on a replay of its own record reads only the numerical floor, and a gain
+       comparison cannot bound rejection.
+     - medium
+     - The function bench replays its own 3LO run and compares the settled outputs with the whole channel's,
+       over the LO response.
+     - Row replay_error, at most -55 dB at every corner.
+   * - 22
+     - One whole-channel run at 0 degrees cannot give each path's gain, and hypot(I, Q) hides a half-gain Q
+       path and swapped outputs.
+     - medium
+     - The function bench takes the LO tone at 0 and 90 degrees and the root-sum-square of each path, with
+       the reader's rotation check.
+     - Rows function_tt and function; reader tests.
+   * - 23
+     - The CPU budget has little room left for the function bench, the core's configuration and a drawn
+       core in every channel run.
+     - medium
+     - The channel decks use the merged extraction. The phase generator bench runs one clock sign a run, so
+       its 30 samples run only the sign that their row reads. The core bench reads each group of loads in one
+       ``.ac`` on the resistance-extracted core.
+     - The README's cost section, measured with nothing else running.
