@@ -98,16 +98,18 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
-def settled(folder, stem, runs, marks=()):
+def settled(folder, stem, runs, marks=(), base_marks=None):
     """Per run: settled I and Q outputs less the no-tone run, and the input tone's amplitude.
 
     The tone runs must end together, and every run is read over their last whole periods. The no-tone run may
     go on past them, as a whole-channel run that records the LO lines for a replay does.
 
     marks names columns that every file of these runs must hold, such as the channel deck's mark of its
-    replayed circuit; a file without them was written from the wrong circuit.
+    replayed circuit; a file without them was written from the wrong circuit. base_marks, where given, are the
+    no-tone run's own, for a no-tone run on the whole channel under tone runs on the replayed one.
     """
-    base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq") + tuple(marks))
+    base_marks = marks if base_marks is None else base_marks
+    base = load(Path(folder) / f"{stem}_none.txt", ("time", "vi", "vq") + tuple(base_marks))
     window(base["time"])
     stop = None
     found = {}
@@ -283,7 +285,7 @@ def noise(folder, temperature):
     simulation temperature. The baseband output noise is referred back through the transient conversion gain,
     and the source noise reaches baseband from both sidebands.
     """
-    found = settled(folder, "noise", ("h1_0", "h1_90"))
+    found = settled(folder, "noise", ("h1_0", "h1_90"), marks=("mark",), base_marks=("duty_trim",))
     check_sense(found)
     gain = worst(path_gains(found, "h1"))
     radio = load(Path(folder) / "noise_rf.txt", ("frequency", "inoise"), least=1)

@@ -140,6 +140,22 @@ def test_noise_figure_adds_the_baseband_share(tmp_path):
     assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=0.02)
 
 
+def _drop_column(path, name):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    index = rows[0].index(name)
+    path.write_text("\n".join(" ".join(word for column, word in enumerate(row) if column != index) for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("run, column", [("noise_h1_0.txt", "mark"), ("noise_none.txt", "duty_trim")])
+def test_noise_refuses_a_run_from_the_wrong_circuit(tmp_path, run, column):
+    # the tone runs replay the LO lines and the no-tone run is the whole channel that recorded them
+    synthetic.runs(tmp_path, "noise")
+    write_noise(tmp_path, 1e-9, 1e-9)
+    _drop_column(tmp_path / run, column)
+    with pytest.raises(reader.ReadError):
+        reader.noise(tmp_path, 27.0)
+
+
 def test_noise_needs_a_temperature(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert reader.main(["noise", str(tmp_path)]) == 1
