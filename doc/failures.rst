@@ -295,3 +295,8 @@ Bench vectors lost between analyses
    ``.ac`` runs. Every analysis makes a new current plot, and the next ``let`` found no such vector ("RHS
    k + 1 invalid"), so no figure came out. Each figure is now kept in a control variable (``set`` from
    ``$&vector``) and the spreads are taken after the loop from vectors made with ``compose``.
+
+Noise deck at the other clock sign
+   The README said the noise deck runs at the clock sign of the bandwidth deck (49 % and -10 mV), but the deck
+   never set it and ran at the default, 51 % and +10 mV. The deck now sets clock_sign=-1. Its whole-channel
+   tone runs are replayed from one recorded no-tone run, which took the deck from about 180 s to 102 s at tt.
