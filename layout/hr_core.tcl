@@ -22,6 +22,13 @@ proc via1 {x y {w 0.26} {h 0.26}} {
     via via1 metal1 metal2 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}] 0.03 0.03
 }
 
+# via1 with the least metal the rules allow, metal1 long in y and metal2 long in x
+proc tap_via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
 proc via2 {x y {w 0.28} {h 0.28}} {
     via via2 metal2 metal3 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}] 0.045 0.025
 }
@@ -76,185 +83,264 @@ set gm_p [device gm_pfet_row sky130_fd_pr__pfet_01v8_lvt pdiff w 6 l 0.35 nf 70 
 set end_n [device gm_nfet_end sky130_fd_pr__nfet_01v8_lvt ndiff w 6 l 0.35 nf 2 guard 0 botc 0]
 set end_p [device gm_pfet_end sky130_fd_pr__pfet_01v8_lvt pdiff w 6 l 0.35 nf 2 guard 0 botc 0]
 
-# switch bank: chains of 3 um switch fingers, left to right. A chain names its end net, then its units and
-# dummy gates in order. A unit is a quad (~ for the mirrored unit), a dummy gate is the lo line it hangs on,
-# with source and drain on the chain's end net. The units run through the four lo line pairs as
-# 0 1 2 3 3 2 1 0, so every line's taps are spread along the bank alike.
+# switch bank: two rows of 3 um switch fingers, one on each side of the lo bus, with their gates towards it.
+# A chain names its first baseband net, then its groups of gates left to right, one tap to each group:
+#   i0pp   two gates of that switch around its quad input
+#   i0     one gate of each of the quad's lines around its quad input, moving the chain to the other
+#          baseband net (~i0 takes the second line first)
+#   lo0    a dummy gate with source and drain on the chain's baseband net (lo0x2 two of them)
+# The table is the upper row. The lower row swaps p and n in every net, so it puts the same line under
+# every tap and each tap reaches its gates in both rows. Gates of one line sit side by side wherever the
+# nets allow, and every line has six neighbours on other lines in each row, because a neighbour couples
+# two lines by about 0.5 fF. Every quad's centroid lies within 0.6 um of the bank's centre.
 set bank {
-    {bbip i0 ip45 lo2 lo6}
-    {bbin lo2 lo6 im45 ~im45}
-    {bbqn q90 ~q45}
-    {bbip lo4 lo0 lo4 lo0 ~i0 ~ip45}
-    {bbqn q90 q135 ~q135 ~q90 ~q45}
-    {bbin lo0 lo4 lo0 lo4 ~i0}
-    {bbqn q45 lo6 lo2 lo6 lo2}
-    {bbin ~im45}
-    {bbqp ~q135 ~q90 q45}
-    {bbin ~i0 i0 ~ip45}
-    {bbqp ~q90 q135 q135 q90}
-    {bbip ~ip45 i0 ~i0 ip45}
-    {bbqp q90}
-    {bbip ~im45 im45}
-    {bbqp lo2 lo6 lo2 lo6 ~q45 lo4 lo0}
-    {bbqn lo4 lo0}
+    {bbqp q45nn q90pp q90 q90pn q45np}
+    {bbip lo6 lo0x2}
+    {bbqn q135pn ~q135 q135pp lo2x2}
+    {bbip ip45nn i0pp i0 i0pn ip45np}
+    {bbip im45pp im45 im45pn lo4x2}
+    {bbip im45nn i0nn i0nn ip45pp ip45 ip45pn im45np i0np i0np lo2}
+    {bbqp q90nn q90nn q45pp q45 q45pn lo6x2 q90np q90np q135np}
+    {bbqp lo4 q135nn lo0}
 }
 
 # quad gates: A on the pp and np switches, B on pn and nn
 set lo {im45 {lo7 lo3} i0 {lo0 lo4} ip45 {lo1 lo5} q45 {lo1 lo5} q90 {lo2 lo6} q135 {lo3 lo7}}
 
-# gate and region nets of a chain; a gate is A where its quad input and baseband region have one polarity
+# gate lines, region nets and taps (first and last gate) of a chain
 proc expand {chain} {
     global lo
-    set end [lindex $chain 0]
-    set stem [string range $end 0 end-1]
-    set polarity [string index $end end]
-    set other [expr {$polarity eq "p" ? "n" : "p"}]
+    set net [lindex $chain 0]
     set gates {}
-    set regions [list $end]
+    set regions [list $net]
+    set taps {}
     foreach token [lrange $chain 1 end] {
-        if {[string match lo* $token]} {
-            lappend gates $token
-            lappend regions $end
-            continue
-        }
-        set quad [string trimleft $token ~]
-        lassign [dict get $lo $quad] a b
-        lassign [expr {[string index $token 0] eq "~" ? {n p} : {p n}}] first second
-        foreach {side bb region} [list $first $polarity s$quad$first $first $other $stem$other \
-                $second $other s$quad$second $second $polarity $end] {
-            lappend gates [expr {$side eq $bb ? $a : $b}]
-            lappend regions $region
+        set first [llength $gates]
+        set stem [string range $net 0 end-1]
+        set polarity [string index $net end]
+        if {[regexp {^(lo[0-7])(x2)?$} $token -> line double]} {
+            set count [expr {$double eq "" ? 1 : 2}]
+            for {set k 0} {$k < $count} {incr k} {
+                lappend gates $line
+                lappend regions $net
+            }
+            lappend taps [list $first [expr {$first + $count - 1}]]
+        } elseif {[regexp {^(.+)([pn])([pn])$} $token -> quad input side]} {
+            lassign [dict get $lo $quad] a b
+            if {($input eq $side ? "p" : "n") ne $polarity} {error "$token cannot sit on $net"}
+            set line [expr {$side eq "p" ? $a : $b}]
+            lappend gates $line $line
+            lappend regions s$quad$input $net
+            lappend taps [list $first [expr {$first + 1}]]
+        } else {
+            set quad [string trimleft $token ~]
+            lassign [dict get $lo $quad] a b
+            set lines [expr {[string index $token 0] eq "~" ? [list $b $a] : [list $a $b]}]
+            set input [expr {([lindex $lines 0] eq $a) == ($polarity eq "p") ? "p" : "n"}]
+            set net $stem[expr {$polarity eq "p" ? "n" : "p"}]
+            lappend gates {*}$lines
+            lappend regions s$quad$input $net
+            lappend taps [list $first $first] [list [expr {$first + 1}] [expr {$first + 1}]]
         }
     }
-    return [list $gates $regions]
+    return [list $gates $regions $taps]
 }
 
-# A longer min_effl spreads the switch fingers to 0.68 um, so that every gate takes its contact on the bus side
-# and every tap runs between two grounded shields. Region k of a chain is centred 0.145 + k * 0.68 um from its
-# diffusion edge, and gate k half a pitch further.
-set finger 0.68
-set bank_left 3.625
-set x $bank_left
-foreach chain $bank {
-    lassign [expand $chain] gates regions
-    set count [llength $gates]
-    if {![info exists switch($count)]} {
-        set switch($count) [device switch_$count sky130_fd_pr__nfet_01v8 ndiff w 3 l 0.15 nf $count \
-            guard 0 topc 0 min_allc 0 min_effl 0.39]
-    }
-    lappend chains [list $x $gates $regions]
-    set bank_right [expr {$x + $count * $finger + 0.29}]
-    set x [expr {$bank_right + 0.55}]
-}
-
-load hr_core
-
-set rail_left 0.3
-set rail_right [expr {$bank_right + 1.3}]
-set right_edge [expr {$rail_right + 2.9}]
-
-# lo bus, top line first
-set lo_pitch 1.2
-set bus_bottom 0.6
-set bus_top [expr {$bus_bottom + 9.9}]
-set bus_left 2.6
-for {set line 0} {$line < 8} {incr line} {
-    set y [expr {$bus_top - 0.3 - 0.2 - 0.25 - $line * $lo_pitch}]
-    dict set lo_y lo$line $y
-    rect metal2 $bus_left [expr {$y - 0.25}] $right_edge [expr {$y + 0.25}]
-    pin lo$line metal2 [expr {$right_edge - 0.4}] [expr {$y - 0.25}] $right_edge [expr {$y + 0.25}]
-}
-for {set shield 0} {$shield <= 8} {incr shield} {
-    set y [expr {$bus_top - $shield * $lo_pitch}]
-    lappend shields [list [expr {$y - 0.3}] $y]
-}
-
-# switch bank
-set bank_bottom [expr {$bus_top + 1.8}]
-set bank_top [expr {$bank_bottom + 3}]
-
-# baseband and quad input tracks over the bank, bottom up
-set field_bottom [expr {$bank_top + 1.1}]
+# baseband and quad input tracks of a field, from the bank outwards
 set tracks {
     vss 0.4 bbip 0.8 bbin 0.8 vss 0.4 bbqp 0.8 bbqn 0.8 vss 0.4
     sim45p 0.5 sim45n 0.5 vss 0.4 si0p 0.5 si0n 0.5 vss 0.4 sip45p 0.5 sip45n 0.5 vss 0.4
     sq45p 0.5 sq45n 0.5 vss 0.4 sq90p 0.5 sq90n 0.5 vss 0.4 sq135p 0.5 sq135n 0.5 vss 1.0
 }
-set y $field_bottom
+
+# centre and width of every track, and the field's outer edge
+proc field {inner direction} {
+    global tracks
+    set y $inner
+    set placed {}
+    foreach {net width} $tracks {
+        set far [expr {$y + $direction * $width}]
+        lappend placed [list $net [expr {($y + $far)/2}] $width]
+        set y [expr {$far + $direction * 0.25}]
+    }
+    return [list $placed [expr {$y - $direction * 0.25}]]
+}
+
+# quad input feeds between the fields sit left of the bank, the innermost track's nearest
+set feed_width 0.3
 foreach {net width} $tracks {
-    if {$net eq "vss"} {
-        lappend shields [list $y [expr {$y + $width}]]
-    } else {
-        dict set track_y $net [expr {$y + $width/2}]
-        dict set track_w $net $width
-    }
-    set y [expr {$y + $width + 0.25}]
+    if {[string match s* $net]} {set feed_width [expr {$feed_width + $width + 0.3}]}
 }
-set field_top [expr {$y - 0.25}]
+set output_left 0.3
 
-foreach chain $chains {
-    lassign $chain x0 gates regions
-    set count [llength $gates]
-    place switch_$count $switch($count) $x0 $bank_bottom
+# transconductor array, across
+set array_left 19.425
+set gm_pitch 0.64
+set end_left [expr {$array_left + 70 * $gm_pitch + 0.29 + 0.35}]
+set array_right [expr {$end_left + 2 * $gm_pitch + 0.29}]
+set supply_left 16.0
+set supply_right [expr {$array_right + 1.3}]
+set vtrip_x [expr {$supply_right + 2.6}]
+set gate_x [expr {$array_left + (70 * $gm_pitch + 0.29)/2}]
 
-    # taps: stubs across the whole bus, via at the own line
-    set k 0
-    foreach gate $gates {
-        set x [expr {$x0 + 0.145 + ($k + 0.5) * $finger}]
-        rect metal1 [expr {$x - 0.13}] $bus_bottom [expr {$x + 0.13}] [expr {$bank_bottom - 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {[dict get $lo_y $gate] - 0.13}] [expr {$x + 0.13}] [expr {[dict get $lo_y $gate] + 0.13}]
-        incr k
-    }
-    for {set k 0} {$k <= $count} {incr k} {
-        set x [expr {$x0 + 0.145 + $k * $finger}]
-        rect metal1 [expr {$x - 0.07}] 0.4 [expr {$x + 0.07}] [expr {$bank_bottom - 0.53}]
-    }
-
-    # strips across the whole field, via at the own track
-    set k 0
-    foreach region $regions {
-        set x [expr {$x0 + 0.145 + $k * $finger}]
-        rect metal1 [expr {$x - 0.115}] [expr {$bank_top - 0.1}] [expr {$x + 0.115}] $field_top
-        via1 $x [dict get $track_y $region]
-        incr k
-    }
+# chains, left to right, the bank's right end under the array's
+set finger 0.54
+set bank_width -0.27
+foreach chain $bank {
+    set bank_width [expr {$bank_width + [llength [lindex [expand $chain] 0]] * $finger + 0.29 + 0.27}]
 }
-ring bank_ring n [expr {$bank_left - 0.425}] [expr {$bank_bottom - 0.785}] \
-    [expr {$bank_right + 0.425}] [expr {$bank_top + 0.475}] viagl 100 viagr 100
+set right_edge [expr {max($feed_width + 3.6 + $bank_width + 1.025, $vtrip_x + 1.2)}]
+set bank_left [expr {$right_edge - 1.025 - $bank_width}]
+set rail_left [expr {$bank_left - 3.3}]
+set x $bank_left
+foreach chain $bank {
+    set count [llength [lindex [expand $chain] 0]]
+    # min_effl 0.25 spreads the fingers to 0.54 um, the least pitch at which every gate contact fits on one side
+    if {![info exists upper($count)]} {
+        set upper($count) [device switch_upper_$count sky130_fd_pr__nfet_01v8 ndiff w 3 l 0.15 nf $count \
+            guard 0 topc 0 min_allc 0 min_effl 0.25]
+        set lower($count) [device switch_lower_$count sky130_fd_pr__nfet_01v8 ndiff w 3 l 0.15 nf $count \
+            guard 0 botc 0 min_allc 0 min_effl 0.25]
+    }
+    lappend chains [list $x $chain]
+    set bank_right [expr {$x + $count * $finger + 0.29}]
+    set x [expr {$bank_right + 0.27}]
+}
+
 load hr_core
 
-# bank rails and shields
-rect metal3 $rail_left 0 [expr {$rail_left + 2}] $field_top
-rect metal3 $rail_right 0 [expr {$rail_right + 2}] $field_top
-rect metal1 $rail_left 0 [expr {$rail_right + 2}] 0.4
-foreach rail [list $rail_left $rail_right] {
-    via1 [expr {$rail + 1}] 0.2 1.8
-    via2 [expr {$rail + 1}] 0.2 1.8
-}
-foreach shield $shields {
-    lassign $shield y1 y2
-    rect metal2 $rail_left $y1 [expr {$rail_right + 2}] $y2
-    via2 [expr {$rail_left + 1}] [expr {($y1 + $y2)/2}] 1.8
-    via2 [expr {$rail_right + 1}] [expr {($y1 + $y2)/2}] 1.8
-}
-set ring_y [expr {($bank_bottom + $bank_top)/2}]
-foreach {x rail} [list [expr {$bank_left - 0.425}] $rail_left [expr {$bank_right + 0.425}] $rail_right] {
-    via1 $x $ring_y
-    rect metal2 [expr {min($x, $rail + 1)}] [expr {$ring_y - 0.16}] [expr {max($x, $rail + 1)}] [expr {$ring_y + 0.16}]
-    via2 [expr {$rail + 1}] $ring_y
-}
-pin vss metal3 $rail_left 1 [expr {$rail_left + 2}] 3
+# vertical plan, bottom up: lower field, lower row, bus, upper row, upper field
+set field_height -0.25
+foreach {net width} $tracks {set field_height [expr {$field_height + $width + 0.25}]}
+lassign [field [expr {0.3 + $field_height}] -1] lower_tracks lower_outer
+set lower_bottom [expr {0.3 + $field_height + 1.1}]
+set lower_top [expr {$lower_bottom + 3}]
 
-# track ends: quad inputs leave on the left edge, baseband on the right
-dict for {net y} $track_y {
-    set half [expr {[dict get $track_w $net]/2}]
-    if {[string match s* $net]} {
-        rect metal2 0 [expr {$y - $half}] [expr {$bank_right + 0.1}] [expr {$y + $half}]
-        pin $net metal2 0 [expr {$y - $half}] 0.3 [expr {$y + $half}]
-    } else {
-        rect metal2 $bus_left [expr {$y - $half}] $right_edge [expr {$y + $half}]
-        pin $net metal2 [expr {$right_edge - 0.4}] [expr {$y - $half}] $right_edge [expr {$y + $half}]
+# lo bus, lo0 on top, a shield between every two lines and at both edges
+set line_width 0.14
+set line_space 0.3
+set lo_pitch [expr {0.14 + $line_width + 2 * $line_space}]
+set bus_bottom [expr {$lower_top + 0.49}]
+set bus_top [expr {$bus_bottom + 8 * $lo_pitch + 0.14}]
+set upper_bottom [expr {$bus_top + 0.49}]
+set upper_top [expr {$upper_bottom + 3}]
+lassign [field [expr {$upper_top + 1.1}] 1] upper_tracks upper_outer
+
+set ring_left [expr {$bank_left - 0.425}]
+set ring_right [expr {$bank_right + 0.425}]
+for {set line 0} {$line < 8} {incr line} {
+    set y [expr {$bus_top - 0.14 - $line_space - $line_width/2 - $line * $lo_pitch}]
+    dict set lo_y lo$line $y
+    rect metal2 [expr {$bank_left - 0.1}] [expr {$y - $line_width/2}] $right_edge [expr {$y + $line_width/2}]
+    pin lo$line metal2 [expr {$right_edge - 0.4}] [expr {$y - $line_width/2}] $right_edge [expr {$y + $line_width/2}]
+}
+for {set shield 0} {$shield <= 8} {incr shield} {
+    set y [expr {$bus_bottom + 0.07 + $shield * $lo_pitch}]
+    rect metal2 [expr {$ring_left - 0.16}] [expr {$y - 0.07}] [expr {$ring_right + 0.16}] [expr {$y + 0.07}]
+    tap_via $ring_left $y
+    tap_via $ring_right $y
+}
+
+# rows and taps
+foreach chain $chains {
+    lassign $chain x0 table
+    foreach row {upper lower} {
+        if {$row eq "lower"} {
+            set table [string map {pp np np pp pn nn nn pn bbip bbin bbin bbip bbqp bbqn bbqn bbqp} $table]
+        }
+        lassign [expand $table] gates regions taps
+        set count [llength $gates]
+        if {$row eq "upper"} {
+            place switch_upper_$count $upper($count) $x0 $upper_bottom
+            set pad [expr {$upper_bottom - 0.275}]
+            set strip [list [expr {$upper_top - 0.1}] $upper_outer]
+            set placed $upper_tracks
+        } else {
+            place switch_lower_$count $lower($count) $x0 [expr {$lower_top - 3}]
+            set pad [expr {$lower_top + 0.275}]
+            set strip [list $lower_outer [expr {$lower_bottom + 0.1}]]
+            set placed $lower_tracks
+        }
+        foreach entry $placed {dict set track_y [lindex $entry 0] [lindex $entry 1]}
+
+        # pairs of gates share one pad
+        foreach tap $taps {
+            lassign $tap first last
+            if {$first != $last} {
+                rect metal1 [expr {$x0 + 0.145 + ($first + 0.5) * $finger - 0.145}] [expr {$pad - 0.115}] \
+                    [expr {$x0 + 0.145 + ($last + 0.5) * $finger + 0.145}] [expr {$pad + 0.115}]
+            }
+        }
+
+        # strips across the whole field, via at the own track
+        set k 0
+        foreach region $regions {
+            set x [expr {$x0 + 0.145 + $k * $finger}]
+            rect metal1 [expr {$x - 0.115}] [lindex $strip 0] [expr {$x + 0.115}] [lindex $strip 1]
+            via1 $x [dict get $track_y $region]
+            incr k
+        }
     }
+
+    # taps from pad to pad across the whole bus, via at the own line
+    lassign [expand [lindex $chain 1]] gates regions taps
+    foreach tap $taps {
+        lassign $tap first last
+        set x [expr {$x0 + 0.145 + (($first + $last)/2.0 + 0.5) * $finger}]
+        rect metal1 [expr {$x - 0.07}] [expr {$lower_top + 0.275}] [expr {$x + 0.07}] [expr {$upper_bottom - 0.275}]
+        tap_via $x [dict get $lo_y [lindex $gates $first]]
+    }
+}
+ring bank_ring n $ring_left [expr {$lower_bottom - 0.475}] $ring_right [expr {$upper_top + 0.475}] viagl 100 viagr 100
+load hr_core
+
+# rail
+rect metal3 $rail_left $lower_outer [expr {$rail_left + 2}] $upper_outer
+foreach y [list [expr {$lower_bottom + 1.5}] [expr {$upper_bottom + 1.5}]] {
+    via1 $ring_left $y
+    rect metal2 [expr {$rail_left + 1}] [expr {$y - 0.16}] $ring_left [expr {$y + 0.16}]
+    via2 [expr {$rail_left + 1}] $y
+}
+pin vss metal3 $rail_left [expr {$lower_outer + 1}] [expr {$rail_left + 2}] [expr {$lower_outer + 3}]
+
+# tracks: quad inputs leave on the left edge and baseband on the right. Feeds join the two fields, the
+# baseband ones on metal4 over both ends of the bank, so that both rows reach the baseband pins by alike
+# paths and no line sees more baseband wiring resistance than another.
+set feed_right [expr {$rail_left - 0.3}]
+set bb_feed [expr {$bank_right - 0.25}]
+foreach lower_entry $lower_tracks upper_entry $upper_tracks {
+    lassign $lower_entry net lower_y width
+    set upper_y [lindex $upper_entry 1]
+    set half [expr {$width/2}]
+    if {$net eq "vss"} {
+        foreach y [list $lower_y $upper_y] {
+            rect metal2 $rail_left [expr {$y - $half}] [expr {$bank_right + 0.1}] [expr {$y + $half}]
+            via2 [expr {$rail_left + 1}] $y 1.8
+        }
+        continue
+    }
+    if {[string match s* $net]} {
+        set feed [expr {$feed_right - $width}]
+        rect metal3 $feed $lower_y [expr {$feed + $width}] $upper_y
+        foreach y [list $lower_y $upper_y] {via2 [expr {$feed + $width/2}] $y}
+        rect metal2 $feed [expr {$lower_y - $half}] [expr {$bank_right + 0.1}] [expr {$lower_y + $half}]
+        rect metal2 0 [expr {$upper_y - $half}] [expr {$bank_right + 0.1}] [expr {$upper_y + $half}]
+        pin $net metal2 0 [expr {$upper_y - $half}] 0.3 [expr {$upper_y + $half}]
+        set feed_right [expr {$feed - 0.3}]
+        continue
+    }
+    foreach x [list $bb_feed [expr {$bank_left + $bank_right - $bb_feed}]] {
+        rect metal4 [expr {$x - 0.25}] $lower_y [expr {$x + 0.25}] $upper_y
+        foreach y [list $lower_y $upper_y] {
+            via2 $x $y
+            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            via3 $x $y
+        }
+    }
+    rect metal2 [expr {$bank_left - 0.1}] [expr {$lower_y - $half}] [expr {$bank_right + 0.1}] [expr {$lower_y + $half}]
+    rect metal2 [expr {$bank_left - 0.1}] [expr {$upper_y - $half}] $right_edge [expr {$upper_y + $half}]
+    pin $net metal2 [expr {$right_edge - 0.4}] [expr {$upper_y - $half}] $right_edge [expr {$upper_y + $half}]
+    set bb_feed [expr {$bb_feed - 0.8}]
 }
 
 # transconductor rows: nfet gp, nfet gn, pfet gn, pfet gp
@@ -264,20 +350,12 @@ set sequence {
     ip45 q135 ip45 q90 i0 q135 i0 im45 i0 q90 q45 i0 q45 im45 q135 q90 ip45
 }
 # the pfet rows sit 1.5 um further off for the n-well's edge
-set base [expr {$field_top + 1.6}]
+set base [expr {$upper_outer + 1.6}]
 set rows [list \
     [list n gp $base] \
     [list n gn [expr {$base + 8.2}]] \
     [list p gn [expr {$base + 17.9}]] \
     [list p gp [expr {$base + 26.1}]]]
-set array_left 19.425
-set gm_pitch 0.64
-set end_left [expr {$array_left + 70 * $gm_pitch + 0.29 + 0.35}]
-set array_right [expr {$end_left + 2 * $gm_pitch + 0.29}]
-set supply_left 16.0
-set supply_right [expr {$array_right + 1.3}]
-set vtrip_x [expr {$supply_right + 2.6}]
-set gate_x [expr {$array_left + (70 * $gm_pitch + 0.29)/2}]
 
 set row 0
 foreach spec $rows {
@@ -324,7 +402,7 @@ foreach spec $rows {
     set track_end [expr {$array_left + 0.145 + 68 * $gm_pitch + 0.3}]
     foreach cell $cells {
         set y [expr {$bottom + 1.6 + 0.78 * [lsearch $cells $cell]}]
-        rect metal2 $rail_left [expr {$y - 0.2}] $track_end [expr {$y + 0.2}]
+        rect metal2 $output_left [expr {$y - 0.2}] $track_end [expr {$y + 0.2}]
         dict lappend output_y o$cell$side $y
     }
 
@@ -361,7 +439,8 @@ foreach spec $rows {
 rect nwell [expr {$array_left - 1}] [lindex $rows 2 2] [expr {$array_right + 1}] [expr {[lindex $rows 3 2] + 6}]
 
 # supplies beside the rows
-set vss_bottom [expr {[lindex $shields end 1] - 0.7}]
+set vss_bottom [expr {$upper_outer - 0.7}]
+rect metal2 $output_left [expr {$upper_outer - 1}] [expr {$supply_right + 2}] $upper_outer
 foreach x [list $supply_left $supply_right] {
     rect metal3 $x $vss_bottom [expr {$x + 2}] [expr {[lindex $rows 1 2] + 7}]
     via2 [expr {$x + 1}] [expr {$vss_bottom + 0.2}] 1.8
@@ -373,7 +452,7 @@ pin vddgm metal3 $supply_left [expr {[lindex $rows 3 2] + 5}] [expr {$supply_lef
 set top_edge [expr {[lindex $rows 3 2] + 8.6}]
 set riser_bottom [expr {[lindex $rows 0 2] - 0.6}]
 set riser_top [expr {[lindex $rows 3 2] + 7}]
-set x $rail_left
+set x $output_left
 foreach cell $cells {
     rect metal3 $x $vss_bottom [expr {$x + 0.4}] $riser_top
     via2 [expr {$x + 0.2}] [expr {$vss_bottom + 0.2}]
