@@ -291,6 +291,25 @@ let likes[5] = abs($sip45/$sq135 - 1)*100
 let load_iq_err_pct = vecmax(likes)
 echo "load_ratio_err_pct = $&load_ratio_err_pct"
 echo "load_iq_err_pct = $&load_iq_err_pct"
+
+* loads per unit
+let per_unit = vector(12)
+let per_unit[0] = $oim45/5
+let per_unit[1] = $oi0/7
+let per_unit[2] = $oip45/5
+let per_unit[3] = $oq45/5
+let per_unit[4] = $oq90/7
+let per_unit[5] = $oq135/5
+let per_unit[6] = $sim45/5
+let per_unit[7] = $si0/7
+let per_unit[8] = $sip45/5
+let per_unit[9] = $sq45/5
+let per_unit[10] = $sq90/7
+let per_unit[11] = $sq135/5
+let out_load_unit_ff = vecmax(per_unit[0,5])
+let in_load_unit_ff = vecmax(per_unit[6,11])
+echo "out_load_unit_ff = $&out_load_unit_ff"
+echo "in_load_unit_ff = $&in_load_unit_ff"
 rusage
 .endc
 .end
