@@ -228,6 +228,39 @@ Unequal tap spread and baseband pairs
    within 1.2 %. That order first ended every chain on bbin or bbqn, which put bbip at 139 fF against
    bbin at 156 fF, and the chain ends were then chosen so each baseband net has 27 diffusion regions.
 
+LO bus over the phase generator's current
+   The first drawing (commit d65f2ad) kept every LO line within 0.3 % of the others, but each carried about
+   107 fF of wiring against 88 fF of switch gates: 0.5 um lines on a 1.2 um pitch about 125 um long, and 160
+   metal1 taps of 11.7 um with a grounded shield between every two. Every fF on every line costs 6.45 uA at
+   433 MHz, so the phase generator drew 4.04 mA at tt against its 3.5 mA row, and its edges slowed from 51 to
+   86 ps (phase_gen deck). The bank is now two rows facing a bus of 0.14 um lines at a 0.88 um pitch, each tap
+   serves a pair of gates in both rows, and no shield runs between taps. Each line carries 20.5 to 20.8 fF,
+   and the phase generator draws 3.489 mA with 58 ps edges.
+
+Rejection lost to the signal wiring
+   On the first drawing HR3 fell from 47.3 dB (schematic) to 37.7 dB at tt, with HR5 at 51.6 dB. Channel runs
+   at tt on the merged extraction with capacitors taken out located the cause: without those on the lo nets
+   HR3 read 37.5 dB, without those on the cell outputs 41.3 dB, without those on the quad inputs 41.5 dB,
+   without both 48.6 dB, and without only the couplings between different cells' outputs, inputs and
+   baseband nets 39.5 dB. The cell outputs carried 44 to 55 fF of wiring and the quad inputs 70 to 80 fF, about
+   the same on 5-unit and 7-unit cells. Padding the loads to scale 5:7 within 0.07 % read HR3 39.8 dB and HR5
+   45.7 dB, and ideal capacitors of 50 and 70 fF to vss in place of all that wiring read 42.4 and 46.8 dB,
+   so a load that scales with the weight still costs rejection and padding was dropped. The second drawing
+   left the output wiring as it was and raised the quad inputs to 80 to 105 fF, and reads HR3 36.9 dB at tt.
+   The rows output_load_per_unit, input_load_per_unit and load_iq_match stay open.
+
+Core deck too slow on the resistance extraction
+   Read one net at a time, the core deck's 41 single-frequency ``.ac`` runs took about 300 s on the first
+   drawing's resistance extraction (38,407 resistors, about 7 s for each ``.ac``), so its 30 samples would
+   have cost 150 minutes. The LO lines are now driven alike in each parked state and the pair loads in the
+   differential mode, one ``.ac`` each, and the deck takes about 60 s. The 30-sample core rows stay on the
+   merged capacitance extraction in the channel's configuration.
+
+Quad input read high through an on switch
+   With a switch on at zero drain-source voltage, the device model read up to 6 fF more on a quad input whose
+   switch has unequal source and drain areas (as Magic assigns a shared region), so the schematic's pairs read
+   7.8 fF apart. The pair loads are read with every switch off.
+
 Benches
 -------
 
