@@ -37,7 +37,7 @@ mismatch: extract
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:
-	$(PYTHON) tools/cost.py build/signoff/carmix
+	$(PYTHON) tools/cost.py build/signoff/carmix build/signoff/core
 
 # the drawn core, from the Magic script
 layout: build/layout/hr_core.gds

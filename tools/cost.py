@@ -1,5 +1,5 @@
-"""Sum of the ngspice runs' elapsed times in a signoff run folder, per bench, from each run log's
-'Total elapsed time'. A run log without that line is reported and makes the exit status non-zero."""
+"""Sum of the ngspice runs' elapsed times in signoff run folders, per configuration and bench, from each run
+log's 'Total elapsed time'. A run log without that line is reported and makes the exit status non-zero."""
 
 import re
 import sys
@@ -10,25 +10,26 @@ PATTERN = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.]+)")
 
 
 def main(argv):
-    root = Path(argv[1] if len(argv) > 1 else "build/signoff/carmix")
-    # every ngspice run folder holds its deck, run.sp, beside its log
-    logs = sorted(deck.with_name("run.log") for deck in root.glob("**/run.sp"))
-    if not logs:
-        print(f"no run.log under {root}")
-        return 1
+    roots = [Path(folder) for folder in argv[1:]] or [Path("build/signoff/carmix")]
     per_bench = defaultdict(list)
     missing = []
-    for log in logs:
-        found = PATTERN.findall(log.read_text(errors="replace")) if log.exists() else []
-        if not found:
-            missing.append(log)
-            continue
-        per_bench[log.parent.parent.name].append(float(found[-1]))
+    for root in roots:
+        # every ngspice run folder holds its deck, run.sp, beside its log
+        logs = sorted(deck.with_name("run.log") for deck in root.glob("**/run.sp"))
+        if not logs:
+            print(f"no run.log under {root}")
+            return 1
+        for log in logs:
+            found = PATTERN.findall(log.read_text(errors="replace")) if log.exists() else []
+            if not found:
+                missing.append(log)
+                continue
+            per_bench[f"{root.name}/{log.parent.parent.name}"].append(float(found[-1]))
     total = 0.0
     for bench, times in sorted(per_bench.items()):
         total += sum(times)
-        print(f"{bench:12s} {len(times):3d} runs {sum(times):9.1f} s  (longest {max(times):.1f} s)")
-    print(f"{'all':12s} {sum(len(t) for t in per_bench.values()):3d} runs {total:9.1f} s = {total / 60:.1f} min")
+        print(f"{bench:20s} {len(times):3d} runs {sum(times):9.1f} s  (longest {max(times):.1f} s)")
+    print(f"{'all':20s} {sum(len(t) for t in per_bench.values()):3d} runs {total:9.1f} s = {total / 60:.1f} min")
     for log in missing:
         print(f"no elapsed time in {log}")
     return 1 if missing else 0
