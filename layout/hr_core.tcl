@@ -37,6 +37,13 @@ proc via3 {x y} {
     via via3 metal3 metal4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] 0.03 0.005
 }
 
+# via2 and via3 stacked, on a metal3 pad of the least area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -146,42 +153,20 @@ proc expand {chain} {
     return [list $gates $regions $taps]
 }
 
-# baseband and quad input tracks of a field, from the bank outwards
-set tracks {
-    vss 0.4 bbip 0.8 bbin 0.8 vss 0.4 bbqp 0.8 bbqn 0.8 vss 0.4
-    sim45p 0.5 sim45n 0.5 vss 0.4 si0p 0.5 si0n 0.5 vss 0.4 sip45p 0.5 sip45n 0.5 vss 0.4
-    sq45p 0.5 sq45n 0.5 vss 0.4 sq90p 0.5 sq90n 0.5 vss 0.4 sq135p 0.5 sq135n 0.5 vss 1.0
+# p and n swapped in every net, for the lower row
+proc lower_row {table} {
+    string map {pp np np pp pn nn nn pn bbip bbin bbin bbip bbqp bbqn bbqn bbqp} $table
 }
-
-# centre and width of every track, and the field's outer edge
-proc field {inner direction} {
-    global tracks
-    set y $inner
-    set placed {}
-    foreach {net width} $tracks {
-        set far [expr {$y + $direction * $width}]
-        lappend placed [list $net [expr {($y + $far)/2}] $width]
-        set y [expr {$far + $direction * 0.25}]
-    }
-    return [list $placed [expr {$y - $direction * 0.25}]]
-}
-
-# quad input feeds between the fields sit left of the bank, the innermost track's nearest
-set feed_width 0.3
-foreach {net width} $tracks {
-    if {[string match s* $net]} {set feed_width [expr {$feed_width + $width + 0.3}]}
-}
-set output_left 0.3
 
 # transconductor array, across
 set array_left 19.425
 set gm_pitch 0.64
 set end_left [expr {$array_left + 70 * $gm_pitch + 0.29 + 0.35}]
 set array_right [expr {$end_left + 2 * $gm_pitch + 0.29}]
-set supply_left 16.0
 set supply_right [expr {$array_right + 1.3}]
 set vtrip_x [expr {$supply_right + 2.6}]
 set gate_x [expr {$array_left + (70 * $gm_pitch + 0.29)/2}]
+set right_edge [expr {$vtrip_x + 1.2}]
 
 # chains, left to right, the bank's right end under the array's
 set finger 0.54
@@ -189,7 +174,6 @@ set bank_width -0.27
 foreach chain $bank {
     set bank_width [expr {$bank_width + [llength [lindex [expand $chain] 0]] * $finger + 0.29 + 0.27}]
 }
-set right_edge [expr {max($feed_width + 3.6 + $bank_width + 1.025, $vtrip_x + 1.2)}]
 set bank_left [expr {$right_edge - 1.025 - $bank_width}]
 set rail_left [expr {$bank_left - 3.3}]
 set x $bank_left
@@ -207,13 +191,40 @@ foreach chain $bank {
     set x [expr {$bank_right + 0.27}]
 }
 
+# quad input regions of each row
+foreach chain $chains {
+    lassign $chain x0 table
+    foreach row {upper lower} {
+        if {$row eq "lower"} {set table [lower_row $table]}
+        set k 0
+        foreach region [lindex [expand $table] 1] {
+            if {[string match s* $region]} {
+                dict lappend inputs $row $region [expr {$x0 + 0.145 + $k * $finger}]
+            }
+            incr k
+        }
+    }
+}
+
+# Each field holds one quad input track a net, ranked by the net's rightmost region so the nearest track
+# goes furthest left. A strip then crosses a foreign track only where two quads interleave.
+set input_first 1.0
+set input_pitch 1.0
+set field_depth [expr {$input_first + 11 * $input_pitch + 0.5}]
+foreach row {upper lower} {
+    set ends {}
+    dict for {net xs} [dict get $inputs $row] {lappend ends [list $net [tcl::mathfunc::max {*}$xs]]}
+    set rank 0
+    foreach entry [lsort -real -index 1 $ends] {
+        dict set input_rank $row [lindex $entry 0] $rank
+        incr rank
+    }
+}
+
 load hr_core
 
 # vertical plan, bottom up: lower field, lower row, bus, upper row, upper field
-set field_height -0.25
-foreach {net width} $tracks {set field_height [expr {$field_height + $width + 0.25}]}
-lassign [field [expr {0.3 + $field_height}] -1] lower_tracks lower_outer
-set lower_bottom [expr {0.3 + $field_height + 1.1}]
+set lower_bottom [expr {0.3 + $field_depth}]
 set lower_top [expr {$lower_bottom + 3}]
 
 # lo bus, lo0 on top, a shield between every two lines and at both edges
@@ -224,7 +235,22 @@ set bus_bottom [expr {$lower_top + 0.49}]
 set bus_top [expr {$bus_bottom + 8 * $lo_pitch + 0.14}]
 set upper_bottom [expr {$bus_top + 0.49}]
 set upper_top [expr {$upper_bottom + 3}]
-lassign [field [expr {$upper_top + 1.1}] 1] upper_tracks upper_outer
+set upper_outer [expr {$upper_top + $field_depth}]
+foreach net [dict keys [dict get $input_rank upper]] {
+    set offset [expr {$input_first + [dict get $input_rank upper $net] * $input_pitch}]
+    dict set input_y upper $net [expr {$upper_top + $offset}]
+    set offset [expr {$input_first + [dict get $input_rank lower $net] * $input_pitch}]
+    dict set input_y lower $net [expr {$lower_bottom - $offset}]
+}
+
+# baseband tracks over the rows, away from the bus
+set basebands {bbip bbin bbqp bbqn}
+set k 0
+foreach net $basebands {
+    dict set baseband_y upper $net [expr {$upper_top - 0.35 - 0.7 * $k}]
+    dict set baseband_y lower $net [expr {$lower_bottom + 0.35 + 0.7 * $k}]
+    incr k
+}
 
 set ring_left [expr {$bank_left - 0.425}]
 set ring_right [expr {$bank_right + 0.425}]
@@ -245,23 +271,18 @@ for {set shield 0} {$shield <= 8} {incr shield} {
 foreach chain $chains {
     lassign $chain x0 table
     foreach row {upper lower} {
-        if {$row eq "lower"} {
-            set table [string map {pp np np pp pn nn nn pn bbip bbin bbin bbip bbqp bbqn bbqn bbqp} $table]
-        }
+        if {$row eq "lower"} {set table [lower_row $table]}
         lassign [expand $table] gates regions taps
         set count [llength $gates]
         if {$row eq "upper"} {
             place switch_upper_$count $upper($count) $x0 $upper_bottom
             set pad [expr {$upper_bottom - 0.275}]
-            set strip [list [expr {$upper_top - 0.1}] $upper_outer]
-            set placed $upper_tracks
+            set edge [expr {$upper_top - 0.1}]
         } else {
             place switch_lower_$count $lower($count) $x0 [expr {$lower_top - 3}]
             set pad [expr {$lower_top + 0.275}]
-            set strip [list $lower_outer [expr {$lower_bottom + 0.1}]]
-            set placed $lower_tracks
+            set edge [expr {$lower_bottom + 0.1}]
         }
-        foreach entry $placed {dict set track_y [lindex $entry 0] [lindex $entry 1]}
 
         # pairs of gates share one pad
         foreach tap $taps {
@@ -272,12 +293,19 @@ foreach chain $chains {
             }
         }
 
-        # strips across the whole field, via at the own track
+        # quad inputs: a strip out to the own track; baseband: a via stack onto the own track over the row
         set k 0
         foreach region $regions {
             set x [expr {$x0 + 0.145 + $k * $finger}]
-            rect metal1 [expr {$x - 0.115}] [lindex $strip 0] [expr {$x + 0.115}] [lindex $strip 1]
-            via1 $x [dict get $track_y $region]
+            if {[string match s* $region]} {
+                set y [dict get $input_y $row $region]
+                rect metal1 [expr {$x - 0.115}] [expr {min($edge, $y)}] [expr {$x + 0.115}] [expr {max($edge, $y)}]
+                via1 $x $y
+            } else {
+                set y [dict get $baseband_y $row $region]
+                via1 $x $y
+                via2 $x $y
+            }
             incr k
         }
     }
@@ -295,53 +323,57 @@ ring bank_ring n $ring_left [expr {$lower_bottom - 0.475}] $ring_right [expr {$u
 load hr_core
 
 # rail
-rect metal3 $rail_left $lower_outer [expr {$rail_left + 2}] $upper_outer
+rect metal3 $rail_left [expr {$lower_bottom + 0.5}] [expr {$rail_left + 2}] $upper_top
 foreach y [list [expr {$lower_bottom + 1.5}] [expr {$upper_bottom + 1.5}]] {
     via1 $ring_left $y
     rect metal2 [expr {$rail_left + 1}] [expr {$y - 0.16}] $ring_left [expr {$y + 0.16}]
     via2 [expr {$rail_left + 1}] $y
 }
-pin vss metal3 $rail_left [expr {$lower_outer + 1}] [expr {$rail_left + 2}] [expr {$lower_outer + 3}]
+pin vss metal3 $rail_left [expr {$lower_bottom + 3}] [expr {$rail_left + 2}] [expr {$lower_bottom + 5}]
 
-# tracks: quad inputs leave on the left edge and baseband on the right. Feeds join the two fields, the
-# baseband ones on metal4 over both ends of the bank, so that both rows reach the baseband pins by alike
-# paths and no line sees more baseband wiring resistance than another.
-set feed_right [expr {$rail_left - 0.3}]
+# baseband tracks and their feeds. The feeds cross the bus on metal4 at both ends of the bank, so both
+# rows reach the baseband pins by alike paths and no line sees more baseband wiring than another.
 set bb_feed [expr {$bank_right - 0.25}]
-foreach lower_entry $lower_tracks upper_entry $upper_tracks {
-    lassign $lower_entry net lower_y width
-    set upper_y [lindex $upper_entry 1]
-    set half [expr {$width/2}]
-    if {$net eq "vss"} {
-        foreach y [list $lower_y $upper_y] {
-            rect metal2 $rail_left [expr {$y - $half}] [expr {$bank_right + 0.1}] [expr {$y + $half}]
-            via2 [expr {$rail_left + 1}] $y 1.8
-        }
-        continue
-    }
-    if {[string match s* $net]} {
-        set feed [expr {$feed_right - $width}]
-        rect metal3 $feed $lower_y [expr {$feed + $width}] $upper_y
-        foreach y [list $lower_y $upper_y] {via2 [expr {$feed + $width/2}] $y}
-        rect metal2 $feed [expr {$lower_y - $half}] [expr {$bank_right + 0.1}] [expr {$lower_y + $half}]
-        rect metal2 0 [expr {$upper_y - $half}] [expr {$bank_right + 0.1}] [expr {$upper_y + $half}]
-        pin $net metal2 0 [expr {$upper_y - $half}] 0.3 [expr {$upper_y + $half}]
-        set feed_right [expr {$feed - 0.3}]
-        continue
-    }
+foreach net $basebands {
+    set lower_y [dict get $baseband_y lower $net]
+    set upper_y [dict get $baseband_y upper $net]
+    rect metal3 [expr {$bank_left - 0.1}] [expr {$lower_y - 0.17}] [expr {$bank_right + 0.1}] [expr {$lower_y + 0.17}]
+    rect metal3 [expr {$bank_left - 0.1}] [expr {$upper_y - 0.17}] $right_edge [expr {$upper_y + 0.17}]
+    pin $net metal3 [expr {$right_edge - 0.4}] [expr {$upper_y - 0.17}] $right_edge [expr {$upper_y + 0.17}]
     foreach x [list $bb_feed [expr {$bank_left + $bank_right - $bb_feed}]] {
         rect metal4 [expr {$x - 0.25}] $lower_y [expr {$x + 0.25}] $upper_y
-        foreach y [list $lower_y $upper_y] {
-            via2 $x $y
-            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            via3 $x $y
-        }
+        foreach y [list $lower_y $upper_y] {via3 $x $y}
     }
-    rect metal2 [expr {$bank_left - 0.1}] [expr {$lower_y - $half}] [expr {$bank_right + 0.1}] [expr {$lower_y + $half}]
-    rect metal2 [expr {$bank_left - 0.1}] [expr {$upper_y - $half}] $right_edge [expr {$upper_y + $half}]
-    pin $net metal2 [expr {$right_edge - 0.4}] [expr {$upper_y - $half}] $right_edge [expr {$upper_y + $half}]
     set bb_feed [expr {$bb_feed - 0.8}]
 }
+
+# quad input tracks and the links between the fields, left of the rail. The order balances the like
+# quads' wiring: a link further left lengthens both of its net's tracks.
+set links {sq90p sq90n si0p si0n sq45p sq45n sip45p sip45n sim45p sim45n sq135p sq135n}
+set link_pitch 1.2
+set x [expr {$rail_left - 0.6 - ([llength $links] - 1) * $link_pitch}]
+foreach net $links {
+    set lower_y [dict get $input_y lower $net]
+    set upper_y [dict get $input_y upper $net]
+    rect metal3 [expr {$x - 0.15}] [expr {$lower_y - 0.15}] [expr {$x + 0.15}] [expr {$upper_y + 0.15}]
+    foreach row {upper lower} {
+        set y [dict get $input_y $row $net]
+        set end [expr {[tcl::mathfunc::max {*}[dict get $inputs $row $net]] + 0.16}]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] $end [expr {$y + 0.1}]
+        via2 $x $y
+    }
+    pin $net metal3 [expr {$x - 0.15}] [dict get $lo_y lo4] [expr {$x + 0.15}] [dict get $lo_y lo3]
+    set x [expr {$x + $link_pitch}]
+}
+
+# vss strip between the bank and the array, reached from the rail on metal4 across the upper field
+set strip_bottom [expr {$upper_outer + 1.5}]
+set strip_top [expr {$strip_bottom + 1}]
+rect metal2 $rail_left $strip_bottom [expr {$supply_right + 2}] $strip_top
+set x [expr {$rail_left + 1}]
+rect metal4 [expr {$x - 0.2}] [expr {$upper_top - 1}] [expr {$x + 0.2}] [expr {$strip_bottom + 0.5}]
+via3 $x [expr {$upper_top - 1}]
+via23 $x [expr {$strip_bottom + 0.5}]
 
 # transconductor rows: nfet gp, nfet gn, pfet gn, pfet gp
 set cells {im45 i0 ip45 q45 q90 q135}
@@ -349,13 +381,26 @@ set sequence {
     i0 q90 im45 q135 q45 ip45 i0 q90 ip45 q135 q45 im45 i0 q45 q90 im45 q90
     ip45 q135 ip45 q90 i0 q135 i0 im45 i0 q90 q45 i0 q45 im45 q135 q90 ip45
 }
+# output track slots from the source rail up, like cells on mirrored slots
+set slots {ip45 im45 i0 q90 q45 q135}
 # the pfet rows sit 1.5 um further off for the n-well's edge
-set base [expr {$upper_outer + 1.6}]
+set base [expr {$strip_top + 1.6}]
 set rows [list \
     [list n gp $base] \
     [list n gn [expr {$base + 8.2}]] \
     [list p gn [expr {$base + 17.9}]] \
     [list p gp [expr {$base + 26.1}]]]
+
+# output risers left of the array, nearest first, every one from its pin to the top row
+set risers {oi0p oq90p oi0n oq90n oim45p oq45p oim45n oq45n oip45p oq135p oip45n oq135n}
+set riser_pitch 1.5
+set riser_bottom [expr {$base - 1.6}]
+set riser_top [expr {[lindex $rows 3 2] + 1.5 + 0.8 * 5 + 0.3}]
+set k 0
+foreach net $risers {
+    dict set riser_x $net [expr {$array_left - 1.4 - $k * $riser_pitch}]
+    incr k
+}
 
 set row 0
 foreach spec $rows {
@@ -378,7 +423,7 @@ foreach spec $rows {
     set units [expr {$gate eq "gp" ? $sequence : [lreverse $sequence]}]
     set side [expr {$gate eq "gp" ? "p" : "n"}]
 
-    # sources: down to the ring and onto the source track
+    # sources: down to the ring and onto the source rail, fed from the right
     set sources {}
     for {set j 0} {$j <= 70} {incr j} {
         if {$j % 2 == 1 || $j == 0 || $j == 70} {lappend sources [expr {$array_left + 0.145 + $j * $gm_pitch}]}
@@ -388,25 +433,25 @@ foreach spec $rows {
         rect metal1 [expr {$x - 0.115}] [expr {$bottom - 0.4}] [expr {$x + 0.115}] [expr {$bottom + 0.1}]
         via1 $x [expr {$bottom + 0.65}] 0.26 0.8
     }
-    rect metal2 $supply_left [expr {$bottom + 0.15}] [expr {$supply_right + 2}] [expr {$bottom + 1.15}]
-    foreach x [list [expr {$supply_left + 1}] [expr {$supply_right + 1}]] {
-        via2 $x [expr {$bottom + 0.65}] 1.8 0.9
-    }
+    rect metal2 [expr {$array_left - 0.1}] [expr {$bottom + 0.15}] [expr {$supply_right + 2}] [expr {$bottom + 1.15}]
+    via2 [expr {$supply_right + 1}] [expr {$bottom + 0.65}] 1.8 0.9
 
-    # drains onto the cell tracks
+    # drains: a via stack onto the cell's track
     for {set unit 0} {$unit < 34} {incr unit} {
         set x [expr {$array_left + 0.145 + (2 * $unit + 2) * $gm_pitch}]
-        set index [lsearch $cells [lindex $units $unit]]
-        via1 $x [expr {$bottom + 1.6 + 0.78 * $index}]
+        set y [expr {$bottom + 1.5 + 0.8 * [lsearch $slots [lindex $units $unit]]}]
+        via1 $x $y
+        via2 $x $y
     }
-    set track_end [expr {$array_left + 0.145 + 68 * $gm_pitch + 0.3}]
+    set track_end [expr {$array_left + 0.145 + 68 * $gm_pitch + 0.2}]
     foreach cell $cells {
-        set y [expr {$bottom + 1.6 + 0.78 * [lsearch $cells $cell]}]
-        rect metal2 $output_left [expr {$y - 0.2}] $track_end [expr {$y + 0.2}]
-        dict lappend output_y o$cell$side $y
+        set y [expr {$bottom + 1.5 + 0.8 * [lsearch $slots $cell]}]
+        set x [dict get $riser_x o$cell$side]
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] $track_end [expr {$y + 0.15}]
+        via2 $x $y
     }
 
-    # gates: pads up to a metal2 and metal3 strap
+    # gates: pads up to a metal2 strap
     set first [expr {$array_left + 0.425 + $gm_pitch}]
     set last [expr {$array_left + 0.425 + 68 * $gm_pitch}]
     for {set k 1} {$k <= 68} {incr k} {
@@ -414,9 +459,7 @@ foreach spec $rows {
         via1 $x [expr {$top + $contact + 0.035}]
     }
     rect metal2 [expr {$first - 0.3}] [expr {$top + 0.15}] [expr {$last + 0.3}] [expr {$top + 1.1}]
-    rect metal3 [expr {$first - 0.3}] [expr {$top + 0.15}] [expr {$last + 0.3}] [expr {$top + 1.1}]
-    rect via2 $first [expr {$top + 0.63}] $last [expr {$top + 0.91}]
-    dict lappend gate_y $gate [expr {$top + 0.63}]
+    dict lappend gate_y $gate [expr {$top + 0.625}]
 
     # dummy gates tied to the ring
     foreach x [list [expr {$array_left + 0.425}] [expr {$array_left + 0.425 + 69 * $gm_pitch}] [expr {$end_left + 0.425 + $gm_pitch}]] {
@@ -438,39 +481,24 @@ foreach spec $rows {
 # one n-well over both pfet rows
 rect nwell [expr {$array_left - 1}] [lindex $rows 2 2] [expr {$array_right + 1}] [expr {[lindex $rows 3 2] + 6}]
 
-# supplies beside the rows
-set vss_bottom [expr {$upper_outer - 0.7}]
-rect metal2 $output_left [expr {$upper_outer - 1}] [expr {$supply_right + 2}] $upper_outer
-foreach x [list $supply_left $supply_right] {
-    rect metal3 $x $vss_bottom [expr {$x + 2}] [expr {[lindex $rows 1 2] + 7}]
-    via2 [expr {$x + 1}] [expr {$vss_bottom + 0.2}] 1.8
-    rect metal3 $x [expr {[lindex $rows 2 2] - 1}] [expr {$x + 2}] [expr {[lindex $rows 3 2] + 7.5}]
-}
-pin vddgm metal3 $supply_left [expr {[lindex $rows 3 2] + 5}] [expr {$supply_left + 2}] [expr {[lindex $rows 3 2] + 7}]
+# supplies right of the rows
+set x $supply_right
+rect metal3 $x $strip_bottom [expr {$x + 2}] [expr {[lindex $rows 1 2] + 7}]
+via2 [expr {$x + 1}] [expr {$strip_bottom + 0.5}] 1.8
+rect metal3 $x [expr {[lindex $rows 2 2] - 1}] [expr {$x + 2}] [expr {[lindex $rows 3 2] + 7.5}]
+pin vddgm metal3 $x [expr {[lindex $rows 3 2] + 5}] [expr {$x + 2}] [expr {[lindex $rows 3 2] + 7}]
 
-# outputs: one riser each, pairs between shields
-set top_edge [expr {[lindex $rows 3 2] + 8.6}]
-set riser_bottom [expr {[lindex $rows 0 2] - 0.6}]
-set riser_top [expr {[lindex $rows 3 2] + 7}]
-set x $output_left
-foreach cell $cells {
-    rect metal3 $x $vss_bottom [expr {$x + 0.4}] $riser_top
-    via2 [expr {$x + 0.2}] [expr {$vss_bottom + 0.2}]
-    set x [expr {$x + 0.75}]
-    foreach side {p n} {
-        rect metal3 $x $riser_bottom [expr {$x + 0.5}] $riser_top
-        foreach y [dict get $output_y o$cell$side] {via2 [expr {$x + 0.25}] $y}
-        pin o$cell$side metal3 $x [expr {$riser_top - 1}] [expr {$x + 0.5}] $riser_top
-        set x [expr {$x + 0.85}]
-    }
+# outputs: risers
+dict for {net x} $riser_x {
+    rect metal2 [expr {$x - 0.15}] $riser_bottom [expr {$x + 0.15}] $riser_top
+    pin $net metal2 [expr {$x - 0.15}] $riser_bottom [expr {$x + 0.15}] [expr {$riser_bottom + 0.5}]
 }
-rect metal3 $x $vss_bottom [expr {$x + 0.4}] $riser_top
-via2 [expr {$x + 0.2}] [expr {$vss_bottom + 0.2}]
 
 # gate risers at the middle of the rows
+set top_edge [expr {[lindex $rows 3 2] + 8.6}]
 foreach {gate x} [list gp [expr {$gate_x - 1.2}] gn [expr {$gate_x + 0.2}]] {
     rect metal4 $x [expr {[lindex $rows 0 2] + 6.16}] [expr {$x + 1}] $top_edge
-    foreach y [dict get $gate_y $gate] {via3 [expr {$x + 0.5}] $y}
+    foreach y [dict get $gate_y $gate] {via23 [expr {$x + 0.5}] $y}
     pin $gate metal4 $x [expr {$top_edge - 1}] [expr {$x + 1}] $top_edge
 }
 
