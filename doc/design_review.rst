@@ -259,3 +259,28 @@ core was drawn.
        its 30 samples run only the sign that their row reads. The core bench reads each group of loads in one
        ``.ac`` on the resistance-extracted core.
      - The README's cost section, measured with nothing else running.
+   * - L1
+     - The first drawing's LO bus (0.5 um lines on a 1.2 um pitch, shielded metal1 taps of 11.7 um) put about
+       107 fF of wiring on every line against 88 fF of gates, and each fF costs 6.45 uA of the phase
+       generator's current at 433 MHz. It drew 4.04 mA at tt against its 3.5 mA row, with 86 ps edges.
+     - high
+     - Two switch rows face a bus of 0.14 um lines at a 0.88 um pitch, and each tap serves a pair of gates in
+       both rows, so a line carries about 21 fF of wiring.
+     - Row phase_gen_current, whose bench loads the lines with the extracted core; rows
+       lo_line_capacitance_spread and lo_line_resistance_spread.
+   * - L2
+     - Wiring on the cell outputs and quad inputs costs third-harmonic rejection even when it scales with the
+       weights: HR3 at tt fell from 47.3 dB on the schematic to 37.7 dB on the first drawing and 36.9 dB on the
+       second.
+     - high
+     - The third drawing gives every quad input one track reached by short strips, moves the baseband tracks
+       over the switch rows and takes the cell outputs out on risers beside the array.
+     - Rows hr3, hr5, hr3_mismatch and hr5_mismatch on the extracted core; rows output_load_per_unit,
+       input_load_per_unit and load_iq_match, which stay open.
+   * - L3
+     - On the resistance extraction the core deck's single-net ``.ac`` runs took about 300 s, and with a
+       switch on at zero drain-source voltage the device model read up to 6 fF more on one quad input.
+     - medium
+     - The LO lines are driven alike in each parked state and the pair loads in the differential mode with
+       every switch off, one ``.ac`` each.
+     - Rows input_pair_balance and output_pair_balance; the core configuration's cost in the README.

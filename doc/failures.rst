@@ -247,7 +247,13 @@ Rejection lost to the signal wiring
    45.7 dB, and ideal capacitors of 50 and 70 fF to vss in place of all that wiring read 42.4 and 46.8 dB,
    so a load that scales with the weight still costs rejection and padding was dropped. The second drawing
    left the output wiring as it was and raised the quad inputs to 80 to 105 fF, and reads HR3 36.9 dB at tt.
-   The rows output_load_per_unit, input_load_per_unit and load_iq_match stay open.
+   The third drawing gives every quad input one track of its own, reached by strips from its regions, with
+   the baseband tracks moved over the switch rows and the cell outputs taken out on risers beside the array.
+   Ranked by reach, the tracks put the like I and Q inputs 24 % apart (sq135 at 36 fF against sip45 at
+   44 fF). With the p tracks nearest the row, the n tracks beyond and like quads side by side, the quad
+   inputs carry 32 to 42 fF in all and like quads match within 0.1 %. The cell outputs carry 82 to 114 fF
+   with their devices. HR3 reads 41.5 dB at tt on the ranked tracks (``signoff sim`` of commit 1b3c677), and
+   input_load_per_unit is met. The rows output_load_per_unit and load_iq_match stay open.
 
 Core deck too slow on the resistance extraction
    Read one net at a time, the core deck's 41 single-frequency ``.ac`` runs took about 300 s on the first

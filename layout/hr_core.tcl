@@ -206,19 +206,19 @@ foreach chain $chains {
     }
 }
 
-# Each field holds one quad input track a net, ranked by the net's rightmost region so the nearest track
-# goes furthest left. A strip then crosses a foreign track only where two quads interleave.
+# Each field holds one quad input track a net, the p tracks nearest the row and the n tracks beyond, so
+# neighbouring tracks carry the same signal and only the middle two couple. Like I and Q quads sit side by
+# side, in the same order in both halves. The lower field takes the order with p and n swapped.
+set tracks {sim45p sq45p si0p sq90p sip45p sq135p sim45n sq45n si0n sq90n sip45n sq135n}
 set input_first 1.0
 set input_pitch 1.0
 set field_depth [expr {$input_first + 11 * $input_pitch + 0.5}]
-foreach row {upper lower} {
-    set ends {}
-    dict for {net xs} [dict get $inputs $row] {lappend ends [list $net [tcl::mathfunc::max {*}$xs]]}
-    set rank 0
-    foreach entry [lsort -real -index 1 $ends] {
-        dict set input_rank $row [lindex $entry 0] $rank
-        incr rank
-    }
+set rank 0
+foreach net $tracks {
+    set other [string range $net 0 end-1][expr {[string index $net end] eq "p" ? "n" : "p"}]
+    dict set input_rank upper $net $rank
+    dict set input_rank lower $other $rank
+    incr rank
 }
 
 load hr_core
@@ -347,9 +347,10 @@ foreach net $basebands {
     set bb_feed [expr {$bb_feed - 0.8}]
 }
 
-# quad input tracks and the links between the fields, left of the rail. The order balances the like
-# quads' wiring: a link further left lengthens both of its net's tracks.
-set links {sq90p sq90n si0p si0n sq45p sq45n sip45p sip45n sim45p sim45n sq135p sq135n}
+# quad input tracks and the links between the fields, left of the rail, the p links apart from the n links
+# as the tracks are. The order balances the like quads' wiring: a link further left lengthens both of its
+# net's tracks, and the one next to the rail couples to it.
+set links {sq45n sq135n si0n sim45n sip45n sq90n si0p sq90p sq45p sim45p sq135p sip45p}
 set link_pitch 1.2
 set x [expr {$rail_left - 0.6 - ([llength $links] - 1) * $link_pitch}]
 foreach net $links {
