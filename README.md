@@ -21,97 +21,167 @@ bias (constant gm) -- vddgm (3.1 mA), TIA and phase generator references, vcm
 
 ## Results
 
-Every figure below comes from the schematic (every block as transistors, estimated wire loads, junction areas
-on every device) and was made by one run of `bash .ci/run` on a fresh clone of commit dd7cb72, which ran
-`signoff run signoff/carmix.toml` at the three corners of the locked limits, five fixed-seed mismatch samples where
-a row asks for them, and ended `SIGNOFF OPEN` (model_agreement is open). Nothing here comes from an extracted
-layout or from the model, because neither exists yet. The worst value over the corners and samples is given.
-Every rejection figure is the worse of the I and Q paths and of the clock port's two signs (51 % duty and
-+10 mV, 49 % and -10 mV); the channel's tone runs replay the LO lines of a whole-channel run at the same corner,
-sample and sign (below).
+Every figure below was made by one run of `bash .ci/run` on a fresh clone of commit d43bdc6 with nothing else
+running on the machine. It ran `signoff run signoff/carmix.toml` at the three corners of the locked limits,
+with five fixed-seed mismatch samples where a row asks for them, and `signoff run signoff/core.toml`, and both
+ended `SIGNOFF OPEN`. In every channel deck the core (the transconductor array and the switch bank) is the
+drawn core's merged extraction, and the other blocks (bias, gm_network, phase generator, TIAs) are schematics
+with estimated wire loads. signoff labels such a row "met on the schematic" because not every block is
+extracted. Nothing here comes from the model, which is not built yet. The worst value over the corners and
+samples is given. Every rejection figure is the worse of the I and Q paths and of the clock port's two signs
+(51 % duty and +10 mV, 49 % and -10 mV). The channel's tone runs replay the LO lines of a whole-channel run at
+the same corner, sample and sign (below).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, wide-range conversion gain | at least 18 dB | 25.47 dB | tt | met |
-| function, wide-range conversion gain | at least 18 dB | 25.11 dB | slow_cold | met |
-| conversion_gain_narrow | at least 30 dB | 37.14 dB | slow_cold | met |
-| bandwidth_wide | at least 2.5 MHz | 3.22 MHz | slow_cold | met |
-| hr3 | at least 30 dB | 48.39 dB | fast_hot | met |
-| hr3_mismatch | at least 30 dB | 41.89 dB | tt, sample 3 of 5, 49 % and -10 mV | met |
-| hr5 | at least 30 dB | 45.28 dB | slow_cold, 51 % and +10 mV | met |
-| hr5_mismatch | at least 30 dB | 39.10 dB | tt, sample 3 of 5, 49 % and -10 mV | met |
-| supply_rejection, both ranges | at least 40 dB | 50.86 dB | slow_cold, narrow, sample 1 | met |
-| phase_margin_dm, both ranges | at least 55 deg | 88.68 deg | slow_cold, narrow | met |
-| phase_margin_cm, both ranges | at least 55 deg | 77.55 deg | tt, wide | met |
-| bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.72 uA | slow_cold, 1 us | met |
-| power | at most 20 mW | 16.62 mW | tt | met |
+| function_tt, wide-range conversion gain, whole channel | at least 18 dB | 25.38 dB | tt | met, extracted core |
+| function, wide-range conversion gain, whole channel | at least 18 dB | 25.00 dB | slow_cold | met, extracted core |
+| conversion_gain_narrow | at least 30 dB | 37.03 dB | slow_cold | met, extracted core |
+| bandwidth_wide | at least 2.5 MHz | 3.15 MHz | slow_cold | met, extracted core |
+| hr3 | at least 30 dB | 41.95 dB | tt, 51 % and +10 mV | met, extracted core |
+| hr3_mismatch | at least 30 dB | 36.04 dB | tt, sample 4 of 5, 51 % and +10 mV | met, extracted core |
+| hr5 | at least 30 dB | 50.37 dB | slow_cold, 51 % and +10 mV | met, extracted core |
+| hr5_mismatch | at least 30 dB | 41.17 dB | tt, sample 4 of 5, 49 % and -10 mV | met, extracted core |
+| supply_rejection, both ranges | at least 40 dB | 54.45 dB | slow_cold, narrow, sample 4 | met, extracted core |
+| phase_margin_dm, both ranges | at least 55 deg | 88.50 deg | slow_cold, narrow | met, extracted core |
+| phase_margin_cm, both ranges | at least 55 deg | 77.39 deg | tt, wide | met, extracted core |
+| bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.72 uA | slow_cold, 1 us | met, extracted core |
+| power | at most 20 mW | 16.62 mW | tt | met, extracted core |
 | model_agreement | at most 1 dB | none | | pending: the model is not built |
-| hr3_typical_stretch | at least 40 dB | 49.57 dB | tt | met (stretch) |
-| noise_figure_stretch, estimate from .noise | at most 8 dB | 11.85 dB | fast_hot (11.77 dB at tt) | missed (stretch) |
+| hr3_typical_stretch | at least 40 dB | 41.95 dB | tt | met (stretch), extracted core |
+| noise_figure_stretch, estimate from .noise | at most 8 dB | 19.25 dB | fast_hot (11.85 dB at tt) | missed (stretch), extracted core |
 
-By clock sign, at 51 % and +10 mV against 49 % and -10 mV: HR3 49.57 and 50.98 dB, HR5 47.33 and 46.11 dB at
-tt; HR3 51.94 and 49.60 dB, HR5 45.28 and 47.27 dB at slow_cold; HR3 48.39 and 48.48 dB, HR5 48.13 and 47.98 dB
-at fast_hot. In the five mismatch samples the worse sign reads 41.89 to 49.41 dB of HR3 and 39.10 to 45.54 dB of
-HR5.
+By clock sign, at 51 % and +10 mV against 49 % and -10 mV: HR3 41.95 and 42.72 dB, HR5 54.05 and 52.50 dB at
+tt; HR3 43.40 and 42.01 dB, HR5 50.37 and 50.43 dB at slow_cold; HR3 41.95 and 42.00 dB, HR5 53.67 and 53.41 dB
+at fast_hot. In the five mismatch samples the worse sign reads 36.04 to 44.53 dB of HR3 and 41.17 to 48.51 dB of
+HR5. On the schematic core (CI run of dd7cb72) HR3 read 48.39 dB and HR5 45.28 dB at their worst corners.
 
-`make mismatch` ran on commit 995c96e at tt on the schematic, 30 fixed-seed samples, both clock signs, with
-the channel deck replaying each sample's own phase generator (two phase generator runs shared the machine for
-part of it):
+`make mismatch` ran on commit d43bdc6 at tt on the extracted core, 30 fixed-seed samples, both clock signs,
+with the channel deck replaying each sample's own phase generator, and nothing else on the machine:
 
 | Figure | Clock sign | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
-| HR3 | 51 %, +10 mV | 44.56 dB | 3.89 dB | 39.25 dB (sample 20) |
-| HR3 | 49 %, -10 mV | 44.80 dB | 3.80 dB | 39.68 dB (sample 20) |
-| HR5 | 51 %, +10 mV | 43.76 dB | 3.68 dB | 37.29 dB (sample 29) |
-| HR5 | 49 %, -10 mV | 43.35 dB | 3.40 dB | 36.97 dB (sample 29) |
+| HR3 | 51 %, +10 mV | 40.21 dB | 2.86 dB | 35.90 dB (sample 28) |
+| HR3 | 49 %, -10 mV | 40.57 dB | 2.87 dB | 36.10 dB (sample 4) |
+| HR5 | 51 %, +10 mV | 45.02 dB | 2.94 dB | 39.12 dB (sample 13) |
+| HR5 | 49 %, -10 mV | 44.89 dB | 2.90 dB | 39.14 dB (sample 13) |
 
-The wide-range gain averaged 25.44 dB (worst 25.27 dB) and the worst power was 17.08 mW. The worst of 30
-samples is above the 35 dB target for both harmonics at both signs. The whole and the replayed channel's
-no-tone outputs differed by at most 0.02 mV in any sample, against offsets of up to about 18 mV, so both
-circuits hold the same mismatch draws. The run on commit 1ece669, before the duty loop and the replay, read
-worst values of 36.84 and 37.52 dB of HR3 and 38.23 and 37.69 dB of HR5. On the phase generator bench (30
-samples, tt, CI run of commit 531386e, the same phase generator) the odd-against-even shift is 0.89 ps sigma
-(worst 1.81 ps) and the random quad skew 2.43 ps RMS (2.19 ps mean), against the 2 ps target, which stays
-open in `signoff/pending`.
+The wide-range gain averaged 25.36 dB (worst 25.15 dB) and the worst power was 17.21 mW. The worst of 30 samples
+is above the 35 dB target for both harmonics at both signs. The whole and the replayed channel's no-tone outputs
+differed by at most 0.016 mV in any sample, so both circuits hold the same mismatch draws. On the schematic core
+(commit 995c96e) the same run read worst values of 39.25 and 39.68 dB of HR3 and 37.29 and 36.97 dB of HR5, with
+mean HR3 of 44.56 and 44.80 dB and mean HR5 of 43.76 and 43.35 dB. The drawn core's signal wiring costs about
+4.3 dB of mean HR3 and adds about 1.4 dB to mean HR5 (doc/failures.rst, Rejection lost to the signal wiring). On
+the phase generator bench (30 samples, tt, CI run of commit 531386e) the odd-against-even shift is 0.89 ps sigma
+(worst 1.81 ps) and the random quad skew 2.43 ps RMS (2.19 ps mean), against the 2 ps target, which stays open
+in `signoff/pending`.
 
-The rejection rows are specified on the extracted core. The core is not drawn yet, so these are schematic
-figures and the extracted runs stand in `signoff/pending`.
+The 30-sample core rows read as follows on the schematic core (`signoff sim` of the core bench at tt on a
+configuration without the extraction, commit 1b3c677, whose circuits are those of d43bdc6) and on the merged
+extraction of the drawn core (the CI run of d43bdc6):
+
+| Figure | Schematic mean | Schematic sigma | Extracted mean | Extracted sigma | Extracted worst of 30 |
+|---|---|---|---|---|---|
+| centre-to-side ratio error | 1.70 % | 0.58 % | 1.90 % | 0.57 % | 2.83 % (sample 8) |
+| like I and Q cell mismatch | 1.05 % | 0.54 % | 1.28 % | 0.50 % | 2.18 % (sample 27) |
+
+The nominal ratio error is 1.0 % on both, because 7/5 is 1.0 % under the square root of two. The extraction
+keeps the schematic's sigma, so the merge draws each device's mismatch from its whole area.
 
 The project's own rows hold the block benches, the park checks and the start-up cases (same CI run, commit
-dd7cb72, schematic).
+d43bdc6; every block bench that holds the core simulates its extraction).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| gm_unit_transconductance | at least 0.8 mS | 0.876 mS | slow_cold |
-| gm_input_division | at least 0.85 | 0.878 | fast_hot |
-| gm_source_headroom | at least 0.25 V | 0.409 V | slow_cold |
-| core_unit_transconductance | at least 0.8 mS | 0.885 mS | fast_hot |
-| core_centre_ratio, 30 samples | at most 3 % | 2.82 % | tt, sample 10 |
-| core_iq_mismatch, 30 samples | at most 3 % | 2.21 % | tt, sample 25 |
+| gm_unit_transconductance | at least 0.8 mS | 0.873 mS | slow_cold |
+| gm_input_division | at least 0.85 | 0.873 | fast_hot |
+| gm_source_headroom | at least 0.25 V | 0.407 V | slow_cold |
+| core_unit_transconductance | at least 0.8 mS | 0.884 mS | fast_hot |
+| core_centre_ratio, 30 samples | at most 3 % | 2.83 % | tt, sample 8 |
+| core_iq_mismatch, 30 samples | at most 3 % | 2.18 % | tt, sample 27 |
 | bias_startup_nominal, bias_preset_nominal | at least 10 uA | 14.7 uA | slow_cold |
-| tia_startup_cm, after a supply ramp | at most 50 mV | 31.6 mV | fast_hot, 100 us |
+| tia_startup_cm, after a supply ramp | at most 50 mV | 31.6 mV | fast_hot, 1 us |
 | tia_preset_cm, from outputs and inputs at vdd | at most 50 mV | 31.6 mV | fast_hot |
-| lo_phase_error | at most 1 deg | 0.138 deg | slow_cold |
+| lo_phase_error | at most 1 deg | 0.141 deg | slow_cold |
 | lo_odd_even_shift, worse clock sign | at most 0.23 deg | 0.030 deg | fast_hot |
 | lo_odd_even_shift_sigma, 30 samples | at most 1 ps | 0.89 ps | tt |
-| lo_duty_low, lo_duty_high | 49 to 51 % | 49.85 to 50.44 % | fast_hot, slow_cold |
+| lo_duty_low, lo_duty_high | 49 to 51 % | 49.86 to 50.45 % | fast_hot, slow_cold |
 | lo_swing | at least 1.36 V | 1.70 V | slow_cold |
-| phase_gen_current | at most 3.5 mA | 3.48 mA | tt |
+| phase_gen_current | at most 3.5 mA | 3.491 mA | tt |
+| replay_error | at most -55 dB | -73.5 dB | tt |
 | tia_rail_recovery | 0.55 to 0.65 V | 0.584 to 0.617 V | fast_hot, slow_cold |
 | tia_current | at most 1.4 mA | 1.21 mA | tt |
 | park_channel, park_supply, park_stability, park_noise and the channel's mismatch park | at least 1 | 1 | every run |
 
-At tt the channel deck reads 16.62 mW; the phase generator draws 3.48 mA with its drivers' switching (phase_gen
-deck) and each TIA 1.21 mA (tia deck). An older split, from commit b5d5924, gave 3.14 mA for the
-transconductors (gm_unit deck) and about 0.13 mA for the bias from a scratch operating point that no committed
-bench prints; it was not measured again. At fast_hot the channel drew 25.4 mW in that run, mostly because the
-constant-gm reference, and with it the transconductor current, rises by about half. Power is specified at
-typical only.
+The core's own configuration (signoff/core.toml, same CI run) holds the drawn core on its resistance and
+capacitance extraction:
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the noise deck adds the RF stage's noise factor from a parked `.noise` at the LO frequency to the
-baseband output noise at 1 MHz referred back through the settled transient gain. The parked RF figure also
-counts the TIA's own output noise that reaches the quad side at the LO frequency, so it is pessimistic.
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| DRC and LVS | clean, matched | clean, matched | | met |
+| core_unit_transconductance | at least 0.8 mS | 0.819 mS | fast_hot | met |
+| lo_line_resistance_spread | at most 8 Ohm | 5.99 Ohm | slow_cold | met |
+| lo_line_capacitance_spread | at most 5 % | 0.77 % | slow_cold | met |
+| output_pair_balance | at most 20 fF | 1.99 fF | fast_hot | met |
+| input_pair_balance | at most 20 fF | 2.68 fF | slow_cold | met |
+| output_load_per_unit | at most 14.7 fF | 18.57 fF | slow_cold | open |
+| input_load_per_unit | at most 9.1 fF | 6.89 fF | slow_cold | met |
+| load_iq_match | at most 1.5 % | 3.70 % | slow_cold | open |
+
+At tt the LO lines read 54 to 59 Ohm and 104 fF with their quad's switches on, 68 fF with them off. The cell
+outputs carry 82 to 114 fF and the quad inputs 32 to 42 fF, with their devices, so the 5-unit outputs read 16.4
+to 18.3 fF a unit against 14.7 fF. The layout fault raised lo_line_resistance_spread to 14.8 to 15.3 Ohm at the
+three corners, with DRC and LVS clean. Both open rows stand in `signoff/pending`; the rejection rows that they
+protect are met on the extraction.
+
+At tt the channel deck reads 16.62 mW. The phase generator draws 3.491 mA with its drivers' switching into the
+extracted core's gates (phase_gen deck), 9 uA under its row, and each TIA 1.21 mA (tia deck). An older split,
+from commit b5d5924, gave 3.14 mA for the transconductors (gm_unit deck) and about 0.13 mA for the bias from a
+scratch operating point that no committed bench prints; it was not measured again. At fast_hot the channel drew
+25.37 mW in the CI run of d43bdc6, mostly because the constant-gm reference, and with it the transconductor
+current, rises by about half. Power is specified at typical only.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
+so the noise deck adds the RF stage's noise factor from a parked `.noise` at the LO frequency to the baseband
+output noise at 1 MHz referred back through the settled transient gain. The parked RF figure also counts the
+TIA's own output noise that reaches the quad side at the LO frequency, so it is pessimistic. In the CI run of
+d43bdc6 the estimate read 11.85 dB at tt, 11.67 dB at slow_cold and 19.25 dB at fast_hot. The fast_hot figure
+was 11.85 dB in the CI run of dd7cb72, before the noise deck took its LO lines from a whole-channel run and
+before the core was drawn, and the cause of the rise has not been traced.
+
+## The drawn core
+
+The transconductor array and the switch bank are drawn as one core, hr_core, by layout/hr_core.tcl, a Magic
+script that places the kit's generator devices and wires them (`make layout`, build/layout/hr_core.gds, not
+committed). The core measures 70.2 by 77.6 um.
+
+![hr_core](doc/hr_core_layout.png)
+
+The array is four rows (nfet on gp, nfet on gn, pfet on gn, pfet on gp) of 34 two-finger units and the
+replica, with dummy gates at each row end. The six cells' units follow one interleaved sequence along a row,
+and the gn rows run it reversed, so a gradient along the rows cancels in each cell's pair. Each cell output
+leaves on a metal2 riser left of the array. The switch bank lies below, in two rows of 3 um fingers facing a
+bus of the eight LO lines (0.14 um metal2 on a 0.88 um pitch, a grounded shield between every two lines).
+Each tap crosses the whole bus and serves a pair of gates in both rows, so every gate reaches its line through
+the same metals and vias. Each quad's switches are interleaved with the others' along the rows, and the
+even lines' dummy gates sit on the baseband nets. The quad inputs run on one metal2 track a net in a field
+above and below the bank, the p tracks nearest the rows and like I and Q quads side by side, and leave on the
+left edge. The baseband tracks run over the switch rows and leave on the right edge.
+
+Magic extracts one device a drawn finger. `make extract` extracts the flattened core with its capacitances
+(layout/extract.tcl) and merges parallel fingers into one device of the summed width, the finger count and
+the summed junction areas, with no multiplier, because the kit's mismatch term divides by the device's own
+width and multiplier (tools/merge_fingers.py). The channel's configuration simulates that netlist in place of
+the schematic core in every deck (benches/blocks.toml). Estimated loads for the routes outside the core (the
+LO lines from the phase generator, the cell outputs to their coupling capacitors, the quad inputs, gate and
+supply feeds) stay in circuits/carmix.spice and benches/channel_replay.inc, named as such.
+
+signoff/core.toml signs off the core as a drawn block: DRC, LVS, a resistance and capacitance extraction
+(`parasitics = "rc"`) and the core bench at the three corners, with rows on what the layout can spoil. Their
+limits come from the rejection budget: 8 Ohm of series resistance delays a 120 fF line by about 1 ps, 5 % of
+line capacitance moves an 18 ps driver delay by 1 ps, and 20 fF of pair imbalance is 1 % of a side cell's
+current into its coupling capacitor. The layout fault tests/faults/lo5_widened.patch widens one LO line along
+the bank. DRC and LVS pass on it, and lo_line_resistance_spread fails.
 
 ## Ports
 
@@ -135,20 +205,21 @@ clock port is specified as follows.
 | edges, 20 to 80 % | at most 50 ps | |
 
 The phase generator absorbs this error of either sign with a duty-cycle corrector inside the block. It senses
-the LO lines at rail level: products of adjacent lines build an image of the clock and one of its complement,
-an integrating amplifier nulls the difference of their averages, and a 50 uA pair against the clock buffer's
-200 uA steers the buffer outputs. The correction is clamped by that ratio, so a parked clock still steers every
-latch. A common duty loop holds every line's duty cycle at 50 %: eight matched 400 kOhm resistors average the
-lines, and an amplifier trims the pull-down of each driver's first inverter until the average is vdd/2. Without
-it the crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst). The bench reads at most 1.5 ps (0.23 degrees) of odd-against-even shift at the port's limits, and the
-row lo_odd_even_shift_sigma holds the corrector's own mismatch to 1 ps sigma over 30 samples.
-The corrector starts from preset levels in every transient deck and settles within the first 60 ns. Every deck
-that drives the clock does so at the port's limits: the channel deck at both signs (51 % and +10 mV, 49 % and
--10 mV), reading the worse of the two, the phase generator deck at both signs in separate runs, the function
-deck at 51 % and +10 mV, and the bandwidth and noise decks at the sign that reads the lower bandwidth (the
-figures differ by 0.03 % and 0 dB between signs at tt). The phase generator's rows set the sign of each of its
-runs (clock_sign, 1 or -1). The 30 mismatch samples of lo_odd_even_shift_sigma run at 51 % and +10 mV only, and
-every other row of the bench is held at both signs at each of its corners.
+the LO lines at rail level: products of adjacent lines build an image of the clock and one of its complement, an
+integrating amplifier nulls the difference of their averages, and a 50 uA pair against the clock buffer's 200 uA
+steers the buffer outputs. The correction is clamped by that ratio, so a parked clock still steers every latch.
+A common duty loop holds every line's duty cycle at 50 %: eight matched 400 kOhm resistors average the lines,
+and an amplifier trims the pull-down of each driver's first inverter until the average is vdd/2. Without it the
+crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst). The bench reads at most 1.5 ps (0.23
+degrees) of odd-against-even shift at the port's limits, and the row lo_odd_even_shift_sigma holds the
+corrector's own mismatch to 1 ps sigma over 30 samples. The corrector starts from preset levels in every
+transient deck and settles within the first 60 ns. Every deck that drives the clock does so at the port's
+limits: the channel deck at both signs (51 % and +10 mV, 49 % and -10 mV), reading the worse of the two, the
+phase generator deck at both signs in separate runs, the function deck at 51 % and +10 mV, and the bandwidth and
+noise decks at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at
+tt). The phase generator's rows set the sign of each of its runs (clock_sign, 1 or -1). The 30 mismatch samples
+of lo_odd_even_shift_sigma run at 51 % and +10 mV only, and every other row of the bench is held at both signs
+at each of its corners.
 
 The channel and bandwidth decks simulate the whole channel once for each clock sign, with no tone, and record
 its eight LO lines from t=0. Their no-tone and tone transients then run on a second circuit in which those
@@ -165,12 +236,14 @@ the whole channel with no tone, recording the LO lines, then with the LO tone at
 alone. The row replay_error holds the difference of the two circuits' settled outputs under the 3LO tone, taken
 over the whole channel's LO response to a tone of that amplitude, at -55 dB or lower at every corner, so that the
 replay can move a 35 dB rejection by at most 0.9 dB. The outputs are compared without subtracting a no-tone run,
-so the figure also carries the two circuits' offset difference. At tt on the schematic (`signoff sim`) it read
-25.59 dB of wide-range gain and a replay error of -83.9 dB (11.5 uV on Q against a 3LO response of 0.63 mV).
+so the figure also carries the two circuits' offset difference. In the CI run of d43bdc6, on the extracted
+core, it read a replay error of -73.5 dB at tt, -89.2 dB at slow_cold and -86.6 dB at fast_hot, with 25.38,
+25.00 and 25.38 dB of wide-range gain.
 
 ## Running it
 
-The project needs ngspice, the SKY130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
+The project needs ngspice, Magic, the SKY130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, a Python
+with the klayout module for the layout plot (`PYTHON_EXE`), and `signoff`, the
 sign-off tool installed on this machine. `signoff` is not part of the project. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -188,34 +261,40 @@ make test
 make bench BENCH=channel CORNER=tt
 ```
 
-`make channel` runs the channel deck at typical and prints its figures. Two targets run outside CI:
+`make layout` draws the core, `make extract` writes its merged extraction, on which every channel deck
+depends, and `make plot` redraws doc/hr_core_layout.png from the GDS. `make channel` runs the channel deck
+at typical and prints its figures. Two targets run outside CI:
 `make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results), and
 `make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`. `make cost`
 sums the ngspice runs' elapsed times of the last `signoff run` per bench.
-`make check` runs the tests, prints the open items and then `signoff run signoff/carmix.toml`, which leaves
-`spec/table.md` and `spec/values.csv` in
-`build/signoff/carmix/`.
+`make check` runs the tests, prints the open items and then `signoff run signoff/carmix.toml` and `signoff run
+signoff/core.toml`, which leave `spec/table.md` and `spec/values.csv` in `build/signoff/carmix/` and
+`build/signoff/core/`.
 
 ## Simulation cost
 
-Measured on the clean-clone `bash .ci/run` of commit dd7cb72 with nothing else running on the 8-core machine,
+Measured on the clean-clone `bash .ci/run` of commit d43bdc6 with nothing else running on the 8-core machine,
 signoff running eight ngspice runs side by side, from each run log's `Total elapsed time` (`make cost`, that
-is tools/cost.py on build/signoff/carmix):
+is tools/cost.py on build/signoff/carmix and build/signoff/core). Every channel deck simulates the merged
+extraction of the drawn core.
 
 | Bench | Runs | Sum of elapsed times | Longest run |
 |---|---|---|---|
-| channel, two whole-channel runs, fourteen replayed runs and two parked .ac | 8 (3 corners, 5 samples) | 2648 s | 337 s |
-| bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1021 s | 346 s |
-| phase_gen, 90 ns at both clock signs | 36 (3 corners, 30 samples, 3 fault runs) | 1105 s | 35 s |
-| noise, three transients and two parked .noise | 3 | 540 s | 183 s |
-| startup, 1 us and 100 us ramps | 6 | 535 s | 158 s |
-| supply, stability, core, gm_unit, tia | 75 | 104 s | 8 s |
-| all | 131 | 5952 s, 99.2 minutes | |
+| channel, two whole-channel runs, fourteen replayed runs and two parked .ac | 8 (3 corners, 5 samples) | 2870 s | 381 s |
+| bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1095 s | 370 s |
+| function, four whole-channel runs and one replayed run | 3 | 771 s | 262 s |
+| phase_gen, 90 ns at one clock sign a run | 42 (3 corners at both signs, 30 samples, 6 fault runs) | 926 s | 24 s |
+| noise, one whole-channel run, replayed tone runs and a parked .noise | 3 | 283 s | 98 s |
+| startup, 1 us and 100 us ramps | 6 | 543 s | 145 s |
+| supply, stability, core, gm_unit, tia | 75 | 124 s | 9 s |
+| core configuration, core bench on the resistance extraction | 6 (3 corners, 3 fault runs) | 143 s | 26 s |
+| all | 146 | 6754 s, 112.6 minutes | |
 
-The spec group took 753 s of wall time and the whole `.ci/run` about 14 minutes. Two later clean-clone runs
-with the same circuits and decks, on commits 6a4e034 and 9ceb6ad, summed 103.5 and 114.9 minutes with spec
-groups of 781 s and 874 s, so the sum varies by about 15 % from run to run. Each is under the 150 minutes that
-keep a 2-core machine within CI's 120 minutes. The channel and bandwidth decks replay the phase
+The sum is under the 150 minutes that keep a 2-core machine within CI's 120 minutes. A channel point costs
+about 360 s (381 s at most), the function bench 262 s a corner and the core configuration 143 s in all. The
+channel configuration's spec group took 823 s of wall time, the core configuration's 31 s, and the whole
+`.ci/run` 16.6 minutes. Earlier clean-clone runs of the same decks on the schematic core varied by about 15 %
+from run to run. The channel and bandwidth decks replay the phase
 generator's recorded LO lines into the rest of the channel for every run but one a clock sign, which cut a
 channel point from 943 to 976 s to 323 to 337 s and a bandwidth corner from about 560 s to about 340 s
 (doc/failures.rst, "Channel deck over the simulation budget"). A whole-channel 200 ns transient costs about 55 s
@@ -225,10 +304,6 @@ even so at slow_cold (3.22 MHz, a 49 ns time constant) the averaging window star
 tone, so the wide gain there may read up to about 0.3 dB low. Every harmonic settles through the same baseband
 pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default.
 
-Two changes came after the table. The function deck, four whole-channel transients and one replayed, took 283 s
-in one `signoff sim` run at tt, and runs at three corners. The phase_gen deck now loads the lines with hr_core
-itself, and its run at tt went from 29 s to 47 s with the same number of timepoints.
-
 ## Layout of the repository
 
 | Path | Contents |
@@ -236,9 +311,10 @@ itself, and its run at tt went from 29 s to 47 s with the same number of timepoi
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
 | benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
 | carmix/reader.py | reads the channel, function, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
-| tools/cost.py | sums each ngspice run log's `Total elapsed time` in a sign-off run folder, per bench (`make cost`) |
-| tests/ | the reader's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit faults |
-| signoff/ | carmix.toml, the locked limits copied from the specification, and the pending list |
+| layout/ | hr_core.tcl, the Magic script that draws the core; extract.tcl, the core's own extraction; plot.py, the layout plot |
+| tools/ | merge_fingers.py merges the extracted fingers into the schematic's devices (`make extract`); cost.py sums each ngspice run log's `Total elapsed time` in sign-off run folders, per bench (`make cost`) |
+| tests/ | the reader's, the finger merge's and the replay circuit's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit and layout faults |
+| signoff/ | carmix.toml (the channel), core.toml (the drawn core), the locked limits copied from the specification, and the pending list |
 | crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
-| doc/ | design review, design failures and the crossing results |
-| Makefile | test, bench, channel, check, crossings, mismatch and cost targets |
+| doc/ | design review, design failures, the crossing results and the layout plot |
+| Makefile | test, bench, channel, check, crossings, mismatch, cost, layout, extract and plot targets |
