@@ -191,21 +191,6 @@ foreach chain $bank {
     set x [expr {$bank_right + 0.27}]
 }
 
-# quad input regions of each row
-foreach chain $chains {
-    lassign $chain x0 table
-    foreach row {upper lower} {
-        if {$row eq "lower"} {set table [lower_row $table]}
-        set k 0
-        foreach region [lindex [expand $table] 1] {
-            if {[string match s* $region]} {
-                dict lappend inputs $row $region [expr {$x0 + 0.145 + $k * $finger}]
-            }
-            incr k
-        }
-    }
-}
-
 # Each field holds one quad input track a net, the p tracks nearest the row and the n tracks beyond, so
 # neighbouring tracks carry the same signal and only the middle two couple. Like I and Q quads sit side by
 # side, in the same order in both halves. The lower field takes the order with p and n swapped.
@@ -213,13 +198,6 @@ set tracks {sim45p sq45p si0p sq90p sip45p sq135p sim45n sq45n si0n sq90n sip45n
 set input_first 1.0
 set input_pitch 1.0
 set field_depth [expr {$input_first + 11 * $input_pitch + 0.5}]
-set rank 0
-foreach net $tracks {
-    set other [string range $net 0 end-1][expr {[string index $net end] eq "p" ? "n" : "p"}]
-    dict set input_rank upper $net $rank
-    dict set input_rank lower $other $rank
-    incr rank
-}
 
 load hr_core
 
@@ -236,11 +214,13 @@ set bus_top [expr {$bus_bottom + 8 * $lo_pitch + 0.14}]
 set upper_bottom [expr {$bus_top + 0.49}]
 set upper_top [expr {$upper_bottom + 3}]
 set upper_outer [expr {$upper_top + $field_depth}]
-foreach net [dict keys [dict get $input_rank upper]] {
-    set offset [expr {$input_first + [dict get $input_rank upper $net] * $input_pitch}]
+set rank 0
+foreach net $tracks {
+    set other [string range $net 0 end-1][expr {[string index $net end] eq "p" ? "n" : "p"}]
+    set offset [expr {$input_first + $rank * $input_pitch}]
     dict set input_y upper $net [expr {$upper_top + $offset}]
-    set offset [expr {$input_first + [dict get $input_rank lower $net] * $input_pitch}]
-    dict set input_y lower $net [expr {$lower_bottom - $offset}]
+    dict set input_y lower $other [expr {$lower_bottom - $offset}]
+    incr rank
 }
 
 # baseband tracks over the rows, away from the bus
@@ -298,6 +278,7 @@ foreach chain $chains {
         foreach region $regions {
             set x [expr {$x0 + 0.145 + $k * $finger}]
             if {[string match s* $region]} {
+                dict lappend inputs $row $region $x
                 set y [dict get $input_y $row $region]
                 rect metal1 [expr {$x - 0.115}] [expr {min($edge, $y)}] [expr {$x + 0.115}] [expr {max($edge, $y)}]
                 via1 $x $y
