@@ -253,7 +253,8 @@ Rejection lost to the signal wiring
    44 fF). With the p tracks nearest the row, the n tracks beyond and like quads side by side, the quad
    inputs carry 32 to 42 fF in all and like quads match within 0.1 %. The cell outputs carry 82 to 114 fF
    with their devices. HR3 reads 41.5 dB at tt on the ranked tracks (``signoff sim`` of commit 1b3c677) and
-   41.9 dB on the final ones (CI run of d43bdc6), and input_load_per_unit is met. The rows output_load_per_unit and load_iq_match stay open.
+   41.9 dB on the final ones (CI run of d43bdc6), and input_load_per_unit is met. The rows
+   output_load_per_unit and load_iq_match stay open.
 
 Core deck too slow on the resistance extraction
    Read one net at a time, the core deck's 41 single-frequency ``.ac`` runs took about 300 s on the first
