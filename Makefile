@@ -1,15 +1,16 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 MAGIC ?= magic
+VERILATOR ?= verilator
 # a python with the klayout module
 PYTHON_EXE ?= python3
 CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending layout extract plot clean
+.PHONY: test channel bench check crossings mismatch cost pending layout extract model spectra montecarlo plot clean
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 channel: extract
@@ -23,7 +24,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending extract
+check: test pending extract model
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 
@@ -34,6 +35,20 @@ crossings: extract
 # 30-sample channel run at typical, outside CI
 mismatch: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
+# model records at typical, outside CI, from the model_blocks bench's parameters
+RECORDS := build/records
+
+$(RECORDS)/blocks: extract model
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --out $@
+
+spectra: $(RECORDS)/blocks
+	$(PYTHON) -m carmix.records spectra $(RECORDS)/blocks records --work $(RECORDS)/model
+
+# 1,000 draws of the model at the core's and phase generator's spread over 30 samples at typical
+montecarlo: $(RECORDS)/blocks
+	$(SIGNOFF) sim $(CONFIG) core phase_gen --corner tt --samples 30 -j $(JOBS) --out $(RECORDS)/samples
+	$(PYTHON) -m carmix.records montecarlo $(RECORDS)/blocks records --samples $(RECORDS)/samples --work $(RECORDS)/model
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:
@@ -57,6 +72,16 @@ build/extracted/hr_core_merged.spice: build/layout/hr_core.gds layout/extract.tc
 		../../layout/extract.tcl < /dev/null > extract.log 2>&1
 	mkdir -p build/extracted
 	$(PYTHON) tools/merge_fingers.py build/layout/hr_core_fingers.spice $@ --schematic circuits/hr_core.spice --cell hr_core
+
+# the channel's real-number model, built once for the model benches and the records
+MODEL_SOURCES := model/carmix_channel.sv model/carmix_channel_tb.sv
+
+model: build/model/Vcarmix_channel_tb
+
+build/model/Vcarmix_channel_tb: $(MODEL_SOURCES)
+	rm -rf build/model
+	$(VERILATOR) --binary --timing -j 1 -Wall -Wno-BLKSEQ --top-module carmix_channel_tb -Mdir build/model $(MODEL_SOURCES) > /dev/null
+	test -x $@
 
 plot: doc/hr_core_layout.png
 

@@ -27,6 +27,13 @@ echo "park_ok = $&park_ok"
 echo "park_control_v = $&v(xdut.xpg.xcorrect.control)"
 
 ac dec 5 1 1meg
+set wr_singlescale
+set wr_vecnames
+let vi_re = real(v(outip)-v(outin))
+let vi_im = imag(v(outip)-v(outin))
+let vq_re = real(v(outqp)-v(outqn))
+let vq_im = imag(v(outqp)-v(outqn))
+wrdata supply_ac.txt vi_re vi_im vq_re vq_im
 let gain_i = vecmax(mag(v(outip)-v(outin)))
 let gain_q = vecmax(mag(v(outqp)-v(outqn)))
 let psr_i_db = -20*log10(gain_i)

@@ -65,6 +65,11 @@ foreach range 0 1
   ac dec 40 1k 1g
   let zt = mag(v(outp)-v(outn))
   let zt0 = zt[0]
+  let zt_re = real(v(outp)-v(outn))
+  let zt_im = imag(v(outp)-v(outn))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tia_zt_{$range}.txt zt_re zt_im
   let np = length(zt)
   let k = 1
   let bw = 0

@@ -9,6 +9,15 @@ from pathlib import Path
 PATTERN = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.]+)")
 
 
+def bench_of(log, root):
+    """The bench a run belongs to: the folder after the last 'spec' in its path, which also holds a command
+    bench's own ngspice runs in their subfolders."""
+    parts = log.relative_to(root).parts
+    if "spec" in parts:
+        return parts[len(parts) - 1 - parts[::-1].index("spec") + 1]
+    return log.parent.parent.name
+
+
 def main(argv):
     roots = [Path(folder) for folder in argv[1:]] or [Path("build/signoff/carmix")]
     per_bench = defaultdict(list)
@@ -24,7 +33,7 @@ def main(argv):
             if not found:
                 missing.append(log)
                 continue
-            per_bench[f"{root.name}/{log.parent.parent.name}"].append(float(found[-1]))
+            per_bench[f"{root.name}/{bench_of(log, root)}"].append(float(found[-1]))
     total = 0.0
     for bench, times in sorted(per_bench.items()):
         total += sum(times)

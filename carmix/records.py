@@ -1,0 +1,240 @@
+"""Records run outside CI on the model: spectra with blockers, the baseband gain curve, and the mismatch draws.
+
+Each takes the model's parameters from a model_blocks run at one corner (signoff sim ... --out FOLDER) and
+writes a small CSV file whose first line names its generator and the run it came from.
+"""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from carmix import model, reader
+from carmix.reader import ReadError
+
+GRID_HZ = 250e3
+RECORD_S = 4e-6
+SETTLE_S = 1e-6
+EVERY = 16
+WANTED_V = 10e-3
+DRAWS = 1000
+SEED = 1
+
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=model.ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=model.ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if found.returncode != 0:
+        raise ReadError("no git commit to name the run by")
+    return found.stdout.strip() + ("+changes" if dirty else "")
+
+
+def parameters_of(folder, corner="tt", side="pos"):
+    path = Path(folder) / "spec" / "model_blocks" / corner / f"model_{side}" / "model.params"
+    if not path.is_file():
+        raise ReadError(f"{path}: no model parameters; run signoff sim with the model_blocks bench first")
+    return path
+
+
+def read_parameters(path):
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if len(words) != 2:
+            raise ReadError(f"{path}:{number}: not a name and a value")
+        found[words[0]] = float(words[1])
+    return found
+
+
+def spectrum(folder, parameters_path, tones, narrow=0, name="spectrum"):
+    """Complex amplitudes of vi and vq on the 250 kHz grid over a record after the model has settled."""
+    table = model.run_model(folder, parameters_path, tones, SETTLE_S + RECORD_S, SETTLE_S, narrow=narrow,
+                            every=EVERY, name=name)
+    time = table["time"]
+    step = EVERY / (reader.LO_HZ * model.STEPS)
+    count = int(round(RECORD_S / step))
+    if len(time) < count:
+        raise ReadError(f"{name}: {len(time)} samples where the record needs {count}")
+    frequency = numpy.fft.rfftfreq(count, step)
+    amplitudes = {}
+    for path in ("vi", "vq"):
+        values = table[path][-count:]
+        amplitudes[path] = 2 * numpy.fft.rfft(values) / count
+    return frequency, amplitudes
+
+
+def level_at(frequency, amplitudes, hz):
+    index = int(round(hz / (frequency[1] - frequency[0])))
+    if abs(frequency[index] - hz) > 1:
+        raise ReadError(f"{hz:g} Hz is not on the record's grid")
+    return [abs(amplitudes[path][index]) for path in ("vi", "vq")]
+
+
+BLOCKERS = (
+    ("3lo", 3, 1.5e6),
+    ("5lo", 5, 2.0e6),
+    ("7lo", 7, 2.5e6),
+    ("out_of_band_12mhz", 1, 12e6),
+    ("out_of_band_30mhz", 1, 30e6),
+)
+WANTED_OFFSET_HZ = 1e6
+
+
+def spectra(folder, parameters_path):
+    """The wanted tone at LO + 1 MHz beside blockers of the same amplitude, each read at its own baseband bin.
+
+    A blocker at n LO + f folds to f, so every tone has its own bin. The rejection is the wanted tone's output
+    over the blocker's, each per volt at the pins, on the worse path.
+    """
+    tones = [(reader.LO_HZ + WANTED_OFFSET_HZ, WANTED_V, 0.0)]
+    tones += [(harmonic * reader.LO_HZ + offset, WANTED_V, 0.0) for _, harmonic, offset in BLOCKERS]
+    frequency, amplitudes = spectrum(folder, parameters_path, tones)
+    wanted = level_at(frequency, amplitudes, WANTED_OFFSET_HZ)
+    rows = [("wanted", reader.LO_HZ + WANTED_OFFSET_HZ, WANTED_OFFSET_HZ, 20 * math.log10(min(wanted)), "")]
+    for name, harmonic, offset in BLOCKERS:
+        found = level_at(frequency, amplitudes, offset)
+        rejection = min(reader.db(main / other) for main, other in zip(wanted, found))
+        rows.append((name, harmonic * reader.LO_HZ + offset, offset, 20 * math.log10(max(found)), rejection))
+    curve = [(hz, 20 * math.log10(max(abs(amplitudes["vi"][index]), abs(amplitudes["vq"][index]), 1e-12)))
+             for index, hz in enumerate(frequency) if 0 < hz <= 40e6]
+    return rows, curve
+
+
+GAIN_OFFSETS_HZ = (0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 4e6, 5e6, 6e6, 8e6, 10e6, 15e6, 20e6)
+
+
+def gain_curve(folder, parameters_path):
+    """Conversion gain against baseband frequency in both ranges, tones at LO + f, worse path."""
+    rows = []
+    tones = [(reader.LO_HZ + offset, 1e-3, 0.0) for offset in GAIN_OFFSETS_HZ]
+    for narrow, name in enumerate(model.RANGES):
+        frequency, amplitudes = spectrum(folder, parameters_path, tones, narrow=narrow, name=f"gain_{name}")
+        for offset in GAIN_OFFSETS_HZ:
+            rows.append((name, offset, reader.db(min(level_at(frequency, amplitudes, offset)) / 1e-3)))
+    return rows
+
+
+def sample_folders(root, bench, pattern):
+    folders = sorted((Path(root) / "spec" / bench).glob(pattern), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) < 2:
+        raise ReadError(f"{root}/spec/{bench}: fewer than two sample runs named {pattern}")
+    return folders
+
+
+def block_spread(root):
+    """Sigma of each cell's weight and of each line's rise and duty over the sampled block runs."""
+    weights = []
+    for folder in sample_folders(root, "core", "tt_sample_*"):
+        text = (folder / "run.log").read_text(errors="replace")
+        figures = {}
+        for line in text.splitlines():
+            found = model.FIGURE.match(line)
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+        unit = model.need(figures, "gm_unit_ms", folder)
+        weights.append([model.need(figures, f"gm_{cell}_ms", folder) / unit for cell in model.CELLS])
+    rises, duties = [], []
+    for folder in sample_folders(root, "phase_gen", "tt_clock_sign_1_sample_*"):
+        found = reader.phases(folder / "phase_gen_pos.txt")
+        rises.append(found["rise_ps"] * 1e-12)
+        duties.append(found["duty_pct"] / 100)
+    return {
+        "samples_core": len(weights),
+        "samples_phase_gen": len(rises),
+        "weight": numpy.std(weights, axis=0, ddof=1),
+        "rise": numpy.std(rises, axis=0, ddof=1),
+        "duty": numpy.std(duties, axis=0, ddof=1),
+    }
+
+
+def montecarlo(folder, parameters_path, spread, draws=DRAWS, seed=SEED):
+    """The model's rejection over draws of the blocks' measured spread, each weight, rise and duty independent."""
+    nominal = read_parameters(parameters_path)
+    generator = numpy.random.default_rng(seed)
+    results = []
+    folder = Path(folder)
+    for draw in range(draws):
+        each = dict(nominal)
+        for index, cell in enumerate(model.CELLS):
+            each[f"weight_{cell}"] += generator.normal(0, spread["weight"][index])
+        for line in range(reader.LINES):
+            each[f"rise_s_{line}"] += generator.normal(0, spread["rise"][line])
+            each[f"duty_{line}"] += generator.normal(0, spread["duty"][line])
+        path = folder / "draw.params"
+        model.write_parameters(path, each)
+        figures = model.model_figures(folder, path)
+        results.append((draw, figures["hr3_db"], figures["hr5_db"]))
+    return results
+
+
+def summary(values):
+    values = numpy.array(values)
+    return {"mean": float(numpy.mean(values)), "sigma": float(numpy.std(values, ddof=1)),
+            "percentile_1": float(numpy.percentile(values, 1)), "worst": float(numpy.min(values))}
+
+
+def write(path, heading, header, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as out:
+        out.write(f"# {heading}\n")
+        writer = csv.writer(out)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m carmix.records")
+    parser.add_argument("record", choices=("spectra", "montecarlo"))
+    parser.add_argument("blocks", help="signoff sim output folder of the model_blocks bench")
+    parser.add_argument("out", help="folder for the record's CSV files")
+    parser.add_argument("--samples", help="signoff sim output folder of the sampled core and phase_gen runs")
+    parser.add_argument("--work", default="build/records/model", help="folder for the model's own runs")
+    arguments = parser.parse_args(argv)
+    work = Path(arguments.work)
+    work.mkdir(parents=True, exist_ok=True)
+    out = Path(arguments.out)
+    try:
+        parameters_path = parameters_of(arguments.blocks)
+        made = (f"made by python3 -m carmix.records {arguments.record} at commit {commit()} from the model with the "
+                f"tt block runs of {arguments.blocks} (model_blocks bench, extracted core)")
+        if arguments.record == "spectra":
+            rows, curve = spectra(work, parameters_path)
+            write(out / "spectra.csv", made, ("tone", "input_hz", "baseband_hz", "output_dbv", "rejection_db"), rows)
+            write(out / "spectrum.csv", made, ("baseband_hz", "output_dbv"), curve)
+            write(out / "gain_curve.csv", made, ("range", "baseband_hz", "gain_db"), gain_curve(work, parameters_path))
+            for row in rows:
+                print(f"{row[0]}: {row[3]:.2f} dBV" + (f", rejection {row[4]:.2f} dB" if row[4] != "" else ""))
+        else:
+            if not arguments.samples:
+                raise ReadError("montecarlo needs --samples")
+            spread = block_spread(arguments.samples)
+            results = montecarlo(work, parameters_path, spread)
+            made += (f", spread from {spread['samples_core']} core and {spread['samples_phase_gen']} phase "
+                     f"generator samples in {arguments.samples}, {DRAWS} draws, seed {SEED}")
+            write(out / "montecarlo.csv", made, ("draw", "hr3_db", "hr5_db"), results)
+            rows = []
+            for index, name in ((1, "hr3_db"), (2, "hr5_db")):
+                found = summary([result[index] for result in results])
+                rows.append((name, found["mean"], found["sigma"], found["percentile_1"], found["worst"]))
+                print(f"{name}: mean {found['mean']:.2f}, sigma {found['sigma']:.2f}, "
+                      f"1 % point {found['percentile_1']:.2f}, worst {found['worst']:.2f}")
+            sigmas = [(f"weight_{cell}", float(value)) for cell, value in zip(model.CELLS, spread["weight"])]
+            sigmas += [(f"rise_s_{line}", float(value)) for line, value in enumerate(spread["rise"])]
+            sigmas += [(f"duty_{line}", float(value)) for line, value in enumerate(spread["duty"])]
+            write(out / "montecarlo_summary.csv", made, ("figure", "mean", "sigma", "percentile_1", "worst"), rows)
+            write(out / "montecarlo_spread.csv", made, ("parameter", "sigma"), sigmas)
+    except (ReadError, model.BenchError) as error:
+        print(f"carmix.records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
