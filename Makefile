@@ -8,7 +8,7 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending layout extract model spectra montecarlo plot clean
+.PHONY: test channel bench check crossings mismatch cost pending layout extract model spectra montecarlo psr datasheet plot clean
 
 test: model
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,7 @@ crossings: extract
 # 30-sample channel run at typical, outside CI
 mismatch: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+	$(PYTHON) -m carmix.records mismatch build/mismatch records
 
 # model records at typical, outside CI, from the model_blocks bench's parameters
 RECORDS := build/records
@@ -49,6 +50,17 @@ spectra: $(RECORDS)/blocks
 montecarlo: $(RECORDS)/blocks
 	$(SIGNOFF) sim $(CONFIG) core phase_gen --corner tt --samples 30 -j $(JOBS) --out $(RECORDS)/samples
 	$(PYTHON) -m carmix.records montecarlo $(RECORDS)/blocks records --samples $(RECORDS)/samples --work $(RECORDS)/model
+
+# supply rejection against frequency, five samples at each corner, for the datasheet
+psr: extract
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt,slow_cold,fast_hot --samples 5 -j $(JOBS) --out $(RECORDS)/supply
+	$(PYTHON) -m carmix.records supply $(RECORDS)/supply records
+
+# the datasheet's curves, from the records and a sign-off run's values
+VALUES ?= build/signoff/carmix/spec/values.csv
+
+datasheet:
+	$(PYTHON) doc/plots.py records $(VALUES) doc
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:

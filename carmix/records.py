@@ -189,18 +189,68 @@ def write(path, heading, header, rows):
             writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
 
 
+def mismatch(folder):
+    """Each sample's HR3 and HR5 from a sampled channel run's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReadError(f"{path}: no such file; run make mismatch first")
+    found = {}
+    with open(path) as table:
+        for row in csv.DictReader(table):
+            if row["row"] in ("hr3_mismatch", "hr5_mismatch"):
+                sample = int(row["where"].rsplit(" ", 1)[1])
+                found.setdefault(sample, {})[row["row"]] = float(row["value"])
+    rows = [(sample, each["hr3_mismatch"], each["hr5_mismatch"]) for sample, each in sorted(found.items())
+            if len(each) == 2]
+    if len(rows) < 2 or len(rows) != len(found):
+        raise ReadError(f"{path}: fewer than two samples, or a sample without both rejections")
+    return rows
+
+
+def supply(folder):
+    """Supply rejection against frequency of every sampled supply run, worse path, from supply_ac.txt."""
+    runs = sorted((Path(folder) / "spec" / "supply").glob("*_narrow_*_sample_*"))
+    if not runs:
+        raise ReadError(f"{folder}/spec/supply: no sampled runs")
+    rows = []
+    for run in runs:
+        corner, rest = run.name.split("_narrow_")
+        narrow, sample = rest.split("_sample_")
+        table = reader.load(run / "supply_ac.txt", ("frequency", "vi_re", "vi_im", "vq_re", "vq_im"))
+        gain_i = numpy.hypot(table["vi_re"], table["vi_im"])
+        gain_q = numpy.hypot(table["vq_re"], table["vq_im"])
+        for frequency, worst_gain in zip(table["frequency"], numpy.maximum(gain_i, gain_q)):
+            rows.append((corner, model.RANGES[int(narrow)], int(sample), float(frequency), reader.db(1 / worst_gain)))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m carmix.records")
-    parser.add_argument("record", choices=("spectra", "montecarlo"))
-    parser.add_argument("blocks", help="signoff sim output folder of the model_blocks bench")
+    parser.add_argument("record", choices=("spectra", "montecarlo", "mismatch", "supply"))
+    parser.add_argument("blocks", help="signoff sim output folder of the model_blocks bench, or of the sampled "
+                        "channel or supply run for mismatch and supply")
     parser.add_argument("out", help="folder for the record's CSV files")
     parser.add_argument("--samples", help="signoff sim output folder of the sampled core and phase_gen runs")
     parser.add_argument("--work", default="build/records/model", help="folder for the model's own runs")
+    parser.add_argument("--run", help="the run that made the input folder, where it was not this commit")
     arguments = parser.parse_args(argv)
     work = Path(arguments.work)
     work.mkdir(parents=True, exist_ok=True)
     out = Path(arguments.out)
     try:
+        if arguments.record in ("mismatch", "supply"):
+            run = arguments.run or f"signoff sim at commit {commit()}"
+            made = (f"made by python3 -m carmix.records {arguments.record} from {arguments.blocks}, the output of "
+                    f"{run} (extracted core)")
+            if arguments.record == "mismatch":
+                rows = mismatch(arguments.blocks)
+                write(out / "mismatch.csv", made, ("sample", "hr3_db", "hr5_db"), rows)
+            else:
+                rows = supply(arguments.blocks)
+                write(out / "supply_rejection.csv", made, ("corner", "range", "sample", "frequency_hz", "psr_db"),
+                      rows)
+            print(f"{len(rows)} rows")
+            return 0
         parameters_path = parameters_of(arguments.blocks)
         made = (f"made by python3 -m carmix.records {arguments.record} at commit {commit()} from the model with the "
                 f"tt block runs of {arguments.blocks} (model_blocks bench, extracted core)")
