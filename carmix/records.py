@@ -143,28 +143,43 @@ def block_spread(root):
         found = reader.phases(folder / "phase_gen_pos.txt")
         rises.append(found["rise_ps"] * 1e-12)
         duties.append(found["duty_pct"] / 100)
+    weights = numpy.array(weights)
+    lines = numpy.hstack([numpy.array(rises), numpy.array(duties)])
     return {
         "samples_core": len(weights),
-        "samples_phase_gen": len(rises),
+        "samples_phase_gen": len(lines),
+        "weight_deviation": weights - weights.mean(axis=0),
+        "line_deviation": lines - lines.mean(axis=0),
         "weight": numpy.std(weights, axis=0, ddof=1),
         "rise": numpy.std(rises, axis=0, ddof=1),
         "duty": numpy.std(duties, axis=0, ddof=1),
     }
 
 
+def correlated(generator, deviation):
+    """A normal draw with the sample covariance of the rows of deviation (samples less their mean)."""
+    return generator.standard_normal(len(deviation)) @ deviation / math.sqrt(len(deviation) - 1)
+
+
 def montecarlo(folder, parameters_path, spread, draws=DRAWS, seed=SEED):
-    """The model's rejection over draws of the blocks' measured spread, each weight, rise and duty independent."""
+    """The model's rejection over draws of the blocks' measured spread.
+
+    Each block is drawn on its own, with the covariance of its samples, because a line's rise and duty move
+    together (an offset in its converter moves both edges), and independent draws would double the quad skew.
+    """
     nominal = read_parameters(parameters_path)
     generator = numpy.random.default_rng(seed)
     results = []
     folder = Path(folder)
     for draw in range(draws):
         each = dict(nominal)
+        weights = correlated(generator, spread["weight_deviation"])
+        lines = correlated(generator, spread["line_deviation"])
         for index, cell in enumerate(model.CELLS):
-            each[f"weight_{cell}"] += generator.normal(0, spread["weight"][index])
+            each[f"weight_{cell}"] += weights[index]
         for line in range(reader.LINES):
-            each[f"rise_s_{line}"] += generator.normal(0, spread["rise"][line])
-            each[f"duty_{line}"] += generator.normal(0, spread["duty"][line])
+            each[f"rise_s_{line}"] += lines[line]
+            each[f"duty_{line}"] += lines[reader.LINES + line]
         path = folder / "draw.params"
         model.write_parameters(path, each)
         figures = model.model_figures(folder, path)
@@ -266,8 +281,8 @@ def main(argv=None):
                 raise ReadError("montecarlo needs --samples")
             spread = block_spread(arguments.samples)
             results = montecarlo(work, parameters_path, spread)
-            made += (f", spread from {spread['samples_core']} core and {spread['samples_phase_gen']} phase "
-                     f"generator samples in {arguments.samples}, {DRAWS} draws, seed {SEED}")
+            made += (f", drawn with the covariance of {spread['samples_core']} core and {spread['samples_phase_gen']} "
+                     f"phase generator samples in {arguments.samples}, {DRAWS} draws, seed {SEED}")
             write(out / "montecarlo.csv", made, ("draw", "hr3_db", "hr5_db"), results)
             rows = []
             for index, name in ((1, "hr3_db"), (2, "hr5_db")):
