@@ -7,7 +7,7 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending layout extract plot clean
+.PHONY: test channel bench check crossings mismatch ripple cost pending layout extract plot clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,11 @@ crossings: extract
 # 30-sample channel run at typical, outside CI
 mismatch: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
+# supply ripple on the whole channel at typical, outside CI; the record is committed, the waveforms are not
+ripple: extract
+	$(SIGNOFF) sim records/records.toml ripple --corner tt --out build/ripple
+	$(PYTHON) -m tools.ripple_record build/ripple records/ripple_transistors.csv
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:
