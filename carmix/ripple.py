@@ -1,9 +1,4 @@
-"""Supply ripple figures of the channel, read from wrdata files of the transistor record or of the model.
-
-Every file holds the columns time, vdd, vi and vq of one run, written by wrdata with wr_singlescale and
-wr_vecnames, and one range's figures come from one file. The record reads the last whole ripple periods,
-after the start-up.
-"""
+"""Supply ripple figures of the channel, from the wrdata files of the transistor record or of the model."""
 
 import argparse
 import math
@@ -16,11 +11,13 @@ from carmix.reader import LO_HZ, ReadError, average, db, load, phasor, window, w
 
 RIPPLE_HZ = 1e6
 RIPPLE_V = 0.05
-PERIODS = 2
-SETTLE_S = 0.4e-6
 RANGES = ("wide", "narrow")
 PATHS = ("i", "q")
 COLUMNS = ("time", "vdd", "vi", "vq")
+
+# read window, after the start-up
+PERIODS = 2
+SETTLE_S = 0.4e-6
 
 # sanity bounds of a file
 SUPPLY_RANGE_V = (1.6, 2.0)

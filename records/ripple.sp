@@ -15,6 +15,7 @@ set wr_singlescale
 set wr_vecnames
 
 * both ranges, clock port at 51 % and +10 mV
+* A run of 2.5 us leaves 0.5 us of start-up before the two ripple periods that carmix.ripple reads.
 alterparam tone_amp=0
 alterparam clock_sign=1
 foreach range 0 1

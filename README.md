@@ -149,6 +149,48 @@ d43bdc6 the estimate read 11.85 dB at tt, 11.67 dB at slow_cold and 19.25 dB at 
 was 11.85 dB in the CI run of dd7cb72, before the noise deck took its LO lines from a whole-channel run and
 before the core was drawn, and the cause of the rise has not been traced.
 
+## Supply ripple record
+
+The supply ripple record, run by `make ripple` outside CI, holds the transistor channel's response to a square
+ripple on vdd, against which the real-number model will be compared. records/ripple.sp runs the whole channel (the
+extracted core, every other block on its schematic) at tt with the clock port at 51 % and +10 mV and no RF tone,
+while vdd carries a 50 mV square wave at 1 MHz with 1 ns edges and 50 % duty, 25 mV either side of the corner's
+1.8 V. It runs 2.5 us in each range and writes time, vdd, vi and vq with wrdata. carmix/ripple.py reads the last
+two ripple periods (0.5 to 2.5 us) of each run and prints, for each range and path, the rejection (the 1 MHz
+component of vdd over that of the output) and the output's peak-to-peak ripple about its mean, taken after
+averaging over one LO period, so that the LO residue at the outputs stays out of it. records/records.toml holds the
+bench and one stretch row, ripple_rejection (the worse path and range, at least 20 dB), which gates nothing.
+tools/ripple_record.py copies the figures and the run's elapsed time into records/ripple_transistors.csv with the
+commit that made them. The waveforms stay in `build/ripple/`.
+
+The record of commit f66061e reads:
+
+| Range | Path | Rejection at 1 MHz | Output ripple, peak to peak |
+|---|---|---|---|
+| wide | I | 102.55 dB | 1.1 uV |
+| wide | Q | 99.78 dB | 2.0 uV |
+| narrow | I | 89.99 dB | 2.7 uV |
+| narrow | Q | 87.35 dB | 5.4 uV |
+
+With nominal devices the two sides of the channel match, and the differential outputs carry only microvolts of the
+ripple. The narrow range reads about 12.5 dB less than the wide one, whose transimpedance is lower. Mismatch, which
+brings the parked supply_rejection row down to 54.45 dB at its worst, is not part of the record. Without the LO
+average the outputs swing 19 to 46 uV peak to peak, almost all of it LO residue. A scratch run of the wide range
+over 1.5 us with reltol=1e-4 read the first period (0.5 to 1.5 us) within 0.4 dB and 0.02 uV of the default
+tolerance, so the figures are not set by the simulator's tolerance. The parked supply deck reads 96 dB (I) and
+109 dB (Q) in the wide range at tt on nominal devices
+(`signoff sim signoff/carmix.toml supply --corner tt --samples 0`). The two runs took 1717 s of ngspice elapsed
+time together, 888 s of it analysis, with other simulations sharing the machine. Each holds 298,790 timepoints, a
+mean step of 8.4 ps.
+
+The model's waveform file must be a wrdata file written with wr_singlescale and wr_vecnames: a header line of
+column names that contains time, vdd, vi and vq, then one row of numbers a timepoint, time rising. It must hold at
+least 0.4 us before its last two ripple periods, its vdd must average 1.6 to 2.0 V and swing 50 mV within 5 % with
+a fundamental within 5 % of a square wave's, and each output must average within 200 mV of zero.
+`python3 -m carmix.ripple model FILE --range wide` prints its figures under the record's names.
+
+
+
 ## The drawn core
 
 The transconductor array and the switch bank are drawn as one core, hr_core, by layout/hr_core.tcl, a Magic
@@ -263,9 +305,11 @@ make bench BENCH=channel CORNER=tt
 
 `make layout` draws the core, `make extract` writes its merged extraction, on which every channel deck
 depends, and `make plot` redraws doc/hr_core_layout.png from the GDS. `make channel` runs the channel deck
-at typical and prints its figures. Two targets run outside CI:
-`make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results), and
-`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`. `make cost`
+at typical and prints its figures. Three targets run outside CI:
+`make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results),
+`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`, and
+`make ripple` runs the supply ripple record into `build/ripple/` and rewrites records/ripple_transistors.csv
+(below). `make cost`
 sums the ngspice runs' elapsed times of the last `signoff run` per bench.
 `make check` runs the tests, prints the open items and then `signoff run signoff/carmix.toml` and `signoff run
 signoff/core.toml`, which leave `spec/table.md` and `spec/values.csv` in `build/signoff/carmix/` and
@@ -311,10 +355,12 @@ pole, so the rejection ratios are not affected to first order. The sign-off tole
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
 | benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
 | carmix/reader.py | reads the channel, function, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
+| carmix/ripple.py | reads the supply ripple record's wrdata files, or the model's, and prints their figures |
 | layout/ | hr_core.tcl, the Magic script that draws the core; extract.tcl, the core's own extraction; plot.py, the layout plot |
-| tools/ | merge_fingers.py merges the extracted fingers into the schematic's devices (`make extract`); cost.py sums each ngspice run log's `Total elapsed time` in sign-off run folders, per bench (`make cost`) |
-| tests/ | the reader's, the finger merge's and the replay circuit's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit and layout faults |
+| tools/ | merge_fingers.py merges the extracted fingers into the schematic's devices (`make extract`); cost.py sums each ngspice run log's `Total elapsed time` in sign-off run folders, per bench (`make cost`); ripple_record.py writes records/ripple_transistors.csv from a `make ripple` run |
+| tests/ | the readers', the finger merge's and the replay circuit's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit and layout faults |
 | signoff/ | carmix.toml (the channel), core.toml (the drawn core), the locked limits copied from the specification, and the pending list |
 | crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
+| records/ | records.toml and ripple.sp, the supply ripple record run by `make ripple` and not by CI, and its figures, ripple_transistors.csv |
 | doc/ | design review, design failures, the crossing results and the layout plot |
-| Makefile | test, bench, channel, check, crossings, mismatch, cost, layout, extract and plot targets |
+| Makefile | test, bench, channel, check, crossings, mismatch, ripple, cost, layout, extract and plot targets |
