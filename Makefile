@@ -8,7 +8,7 @@ CONFIG := signoff/carmix.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test channel bench check crossings mismatch cost pending layout extract model spectra montecarlo psr datasheet plot clean
+.PHONY: test channel bench check crossings mismatch ripple cost pending layout extract model spectra montecarlo psr datasheet plot clean
 
 test: model
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +61,13 @@ VALUES ?= build/signoff/carmix/spec/values.csv
 
 datasheet:
 	$(PYTHON) doc/plots.py records $(VALUES) doc
+
+# supply ripple on the whole channel at typical, outside CI; the record is committed, the waveforms are not
+ripple: extract model
+	$(SIGNOFF) sim records/records.toml ripple --corner tt --out build/ripple
+	$(PYTHON) -m tools.ripple_record build/ripple records/ripple_transistors.csv
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(RECORDS)/model_bench
+	$(PYTHON) -m carmix.records ripple $(RECORDS)/model_bench records --work $(RECORDS)/model
 
 # sum of the ngspice runs' elapsed times of the last sign-off run
 cost:
