@@ -34,10 +34,10 @@ def commit():
     return found.stdout.strip() + ("+changes" if dirty else "")
 
 
-def parameters_of(folder, corner="tt", side="pos"):
-    path = Path(folder) / "spec" / "model_blocks" / corner / f"model_{side}" / "model.params"
+def parameters_of(folder, corner="tt", side="pos", bench="model_blocks"):
+    path = Path(folder) / "spec" / bench / corner / f"model_{side}" / "model.params"
     if not path.is_file():
-        raise ReadError(f"{path}: no model parameters; run signoff sim with the model_blocks bench first")
+        raise ReadError(f"{path}: no model parameters; run signoff sim with the {bench} bench first")
     return path
 
 
@@ -193,6 +193,23 @@ def summary(values):
             "percentile_1": float(numpy.percentile(values, 1)), "worst": float(numpy.min(values))}
 
 
+RIPPLE_VPP = 50e-3
+RIPPLE_STOP_S = 2.5e-6
+
+
+def ripple(folder, parameters_path):
+    """The model's figures under the transistor record's square ripple, 25 mV either side of vdd, both ranges."""
+    from carmix import ripple as ripple_reader
+
+    figures = {}
+    for narrow, name in enumerate(model.RANGES):
+        model.run_model(folder, parameters_path, [], RIPPLE_STOP_S, 0.0, narrow=narrow, ripple=RIPPLE_VPP,
+                        every=EVERY, name=f"ripple_{name}")
+        found = ripple_reader.model(Path(folder) / f"ripple_{name}.txt", name)
+        figures.update({key: value for key, value in found.items() if f"_{name}_" in key})
+    return {**figures, **ripple_reader.summary(figures)}
+
+
 def write(path, heading, header, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -241,7 +258,7 @@ def supply(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m carmix.records")
-    parser.add_argument("record", choices=("spectra", "montecarlo", "mismatch", "supply"))
+    parser.add_argument("record", choices=("spectra", "montecarlo", "mismatch", "supply", "ripple"))
     parser.add_argument("blocks", help="signoff sim output folder of the model_blocks bench, or of the sampled "
                         "channel or supply run for mismatch and supply")
     parser.add_argument("out", help="folder for the record's CSV files")
@@ -266,10 +283,16 @@ def main(argv=None):
                       rows)
             print(f"{len(rows)} rows")
             return 0
-        parameters_path = parameters_of(arguments.blocks)
+        bench = "model" if arguments.record == "ripple" else "model_blocks"
+        parameters_path = parameters_of(arguments.blocks, bench=bench)
         made = (f"made by python3 -m carmix.records {arguments.record} at commit {commit()} from the model with the "
-                f"tt block runs of {arguments.blocks} (model_blocks bench, extracted core)")
-        if arguments.record == "spectra":
+                f"tt block runs of {arguments.blocks} ({bench} bench, extracted core)")
+        if arguments.record == "ripple":
+            figures = ripple(work, parameters_path)
+            write(out / "ripple_model.csv", made, ("figure", "value"), list(figures.items()))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+        elif arguments.record == "spectra":
             rows, curve = spectra(work, parameters_path)
             write(out / "spectra.csv", made, ("tone", "input_hz", "baseband_hz", "output_dbv", "rejection_db"), rows)
             write(out / "spectrum.csv", made, ("baseband_hz", "output_dbv"), curve)

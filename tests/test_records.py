@@ -72,3 +72,14 @@ def test_parameters_need_a_model_blocks_run(tmp_path):
     path.write_text("lo_hz 4.33e8\nvdd\n")
     with pytest.raises(ReadError, match="not a name and a value"):
         records.read_parameters(path)
+
+
+def test_ripple_on_the_model_reads_its_coupling(tmp_path):
+    # a flat coupling of 0.01 reads 40 dB at 1 MHz, less the 5 MHz pole's 0.17 dB
+    path = tmp_path / "model.params"
+    model.write_parameters(path, ideal_parameters(supply_i_wide=0.01, supply_q_wide=0.02, supply_i_narrow=0.01,
+                                                  supply_q_narrow=0.01))
+    found = records.ripple(tmp_path, path)
+    assert found["psrr_1mhz_wide_i_db"] == pytest.approx(40.17, abs=0.3)
+    assert found["psrr_1mhz_wide_q_db"] == pytest.approx(34.15, abs=0.3)
+    assert found["psrr_1mhz_db"] == pytest.approx(34.15, abs=0.3)
