@@ -117,9 +117,16 @@ def second_order(path):
 
 
 def supply_coupling(path):
-    """Differential output per volt of vdd at the lowest frequency, for each path, with its sign."""
+    """Each path's differential output per volt of vdd at the lowest frequency, as a real part and a slope.
+
+    The parked channel couples vdd to its differential outputs mostly through capacitance, so the coupling is
+    taken as c0 + c1 s from the lowest point, and the TIA's poles shape it above. Up to 100 kHz this reads within
+    about 2 dB of the supply deck, and at 1 MHz about 5 dB high, where the deck's own response bends.
+    """
     table = reader.load(path, ("frequency", "vi_re", "vi_im", "vq_re", "vq_im"), least=2)
-    return float(table["vi_re"][0]), float(table["vq_re"][0])
+    omega = 2 * math.pi * table["frequency"][0]
+    return (float(table["vi_re"][0]), float(table["vi_im"][0]) / omega,
+            float(table["vq_re"][0]), float(table["vq_im"][0]) / omega)
 
 
 def block_parameters(folder, header, netlist, supply=True):
@@ -162,7 +169,8 @@ def block_parameters(folder, header, netlist, supply=True):
         common[f"a1_{name}_s"] = a1
         common[f"a2_{name}_s2"] = a2
         if supply:
-            common[f"supply_i_{name}"], common[f"supply_q_{name}"] = couplings[name]
+            (common[f"supply_i_{name}"], common[f"supply_slope_i_{name}_s"],
+             common[f"supply_q_{name}"], common[f"supply_slope_q_{name}_s"]) = couplings[name]
 
     parameters = {}
     for side, found in lines.items():

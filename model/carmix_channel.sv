@@ -35,6 +35,8 @@ module carmix_channel #(
   real a2[2];
   real supply_i[2];
   real supply_q[2];
+  real slope_i[2];
+  real slope_q[2];
 
   real period;
   real step;
@@ -64,6 +66,8 @@ module carmix_channel #(
       a2[k] = -1;
       supply_i[k] = 0;
       supply_q[k] = 0;
+      slope_i[k] = 0;
+      slope_q[k] = 0;
     end
     for (int k = 0; k < CELLS; k++) weight[k] = -1;
     for (int k = 0; k < LINES; k++) begin
@@ -92,6 +96,10 @@ module carmix_channel #(
         "supply_i_narrow": supply_i[1] = value;
         "supply_q_wide": supply_q[0] = value;
         "supply_q_narrow": supply_q[1] = value;
+        "supply_slope_i_wide_s": slope_i[0] = value;
+        "supply_slope_i_narrow_s": slope_i[1] = value;
+        "supply_slope_q_wide_s": slope_q[0] = value;
+        "supply_slope_q_narrow_s": slope_q[1] = value;
         default: begin
           bit found;
           found = 0;
@@ -172,6 +180,7 @@ module carmix_channel #(
   longint steps_done;
   real time_s;
   real rf_last;
+  real delta_last;
   real line_charge[LINES];
   real current_i;
   real current_q;
@@ -188,6 +197,7 @@ module carmix_channel #(
     steps_done = 0;
     time_s = 0;
     rf_last = 0;
+    delta_last = 0;
     state_i = '{0, 0};
     state_q = '{0, 0};
     out_i = 0;
@@ -217,11 +227,12 @@ module carmix_channel #(
       else current_q += charge / step;
     end
 
-    // transimpedance with the range's poles, supply coupling referred to its input
+    // transimpedance with the range's poles; the supply couples as a conductance and a capacitance,
+    // referred to the transimpedance's input
     range_now = narrow;
     delta = vdd - supply;
-    drive_i = current_i + supply_i[range_now] / zt[range_now] * delta;
-    drive_q = current_q + supply_q[range_now] / zt[range_now] * delta;
+    drive_i = current_i + (supply_i[range_now] * delta + slope_i[range_now] * (delta - delta_last) / step) / zt[range_now];
+    drive_q = current_q + (supply_q[range_now] * delta + slope_q[range_now] * (delta - delta_last) / step) / zt[range_now];
     out_i = b0[range_now] * drive_i + state_i[0];
     state_i[0] = b1[range_now] * drive_i - d1[range_now] * out_i + state_i[1];
     state_i[1] = b2[range_now] * drive_i - d2[range_now] * out_i;
@@ -230,6 +241,7 @@ module carmix_channel #(
     state_q[1] = b2[range_now] * drive_q - d2[range_now] * out_q;
 
     rf_last = rf;
+    delta_last = delta;
     steps_done++;
     time_s = steps_done * step;
   end

@@ -110,7 +110,23 @@ def test_transimpedance_fit_refuses_a_flat_curve(tmp_path):
 def test_supply_coupling_keeps_its_sign(tmp_path):
     path = tmp_path / "supply_ac.txt"
     supply_curve(path, 3e-4, -5e-4)
-    assert model.supply_coupling(path) == pytest.approx((3e-4, -5e-4))
+    assert model.supply_coupling(path) == pytest.approx((3e-4, 0, -5e-4, 0))
+
+
+def test_supply_coupling_reads_a_capacitance(tmp_path):
+    path = tmp_path / "supply_ac.txt"
+    supply_curve(path, 0, 0, slope_i=-4e-12, slope_q=2e-12)
+    assert model.supply_coupling(path) == pytest.approx((0, -4e-12, 0, 2e-12))
+
+
+def test_supply_capacitance_passes_a_ripple_edge(tmp_path):
+    # a 50 mV edge through a slope of 1 ps lifts the one-pole output by about 1 ps x 50 mV / a1
+    parameters = ideal_parameters(supply_slope_i_wide_s=1e-12)
+    path = tmp_path / "model.params"
+    model.write_parameters(path, parameters)
+    table = model.run_model(tmp_path, path, [], stop=0.6e-6, start=0, ripple=0.05, every=4, name="edge")
+    peak = abs(table["vi"]).max()
+    assert peak == pytest.approx(0.05 * 1e-12 / parameters["a1_wide_s"], rel=0.1)
 
 
 @pytest.mark.parametrize("reading", [model.second_order, model.supply_coupling])

@@ -51,9 +51,10 @@ def transimpedance_curve(path, zt, a1, a2, sign=-1):
     path.write_text("\n".join(rows) + "\n")
 
 
-def supply_curve(path, coupling_i, coupling_q):
-    """The supply bench's wrdata file, flat at the given couplings from 1 Hz to 1 MHz."""
+def supply_curve(path, coupling_i, coupling_q, slope_i=0.0, slope_q=0.0):
+    """The supply bench's wrdata file of c0 + c1 s for each path, from 1 Hz to 1 MHz."""
     frequency = numpy.logspace(0, 6, 31)
     rows = ["frequency vi_re vi_im vq_re vq_im"]
-    rows += [f"{f:.12e} {coupling_i:.12e} 0 {coupling_q:.12e} 0" for f in frequency]
+    rows += [f"{f:.12e} {coupling_i:.12e} {2 * math.pi * f * slope_i:.12e} {coupling_q:.12e} "
+             f"{2 * math.pi * f * slope_q:.12e}" for f in frequency]
     path.write_text("\n".join(rows) + "\n")
