@@ -149,47 +149,85 @@ d43bdc6 the estimate read 11.85 dB at tt, 11.67 dB at slow_cold and 19.25 dB at 
 was 11.85 dB in the CI run of dd7cb72, before the noise deck took its LO lines from a whole-channel run and
 before the core was drawn, and the cause of the rise has not been traced.
 
-## Supply ripple record
+## The model
 
-The supply ripple record, run by `make ripple` outside CI, holds the transistor channel's response to a square
-ripple on vdd, against which the real-number model will be compared. records/ripple.sp runs the whole channel (the
-extracted core, every other block on its schematic) at tt with the clock port at 51 % and +10 mV and no RF tone,
-while vdd carries a 50 mV square wave at 1 MHz with 1 ns edges and 50 % duty, 25 mV either side of the corner's
-1.8 V. It runs 2.5 us in each range and writes time, vdd, vi and vq with wrdata. carmix/ripple.py reads the last
-two ripple periods (0.5 to 2.5 us) of each run and prints, for each range and path, the rejection (the 1 MHz
-component of vdd over that of the output) and the output's peak-to-peak ripple about its mean, taken after
-averaging over one LO period, so that the LO residue at the outputs stays out of it. records/records.toml holds the
-bench and one stretch row, ripple_rejection (the worse path and range, at least 20 dB), which gates nothing.
-tools/ripple_record.py copies the figures and the run's elapsed time into records/ripple_transistors.csv with the
-commit that made them. The waveforms stay in `build/ripple/`.
+model/carmix_channel.sv is a real-number SystemVerilog model of one channel, and model/carmix_channel_tb.sv
+drives it with RF tones and a square supply ripple and writes its outputs. Both are built with Verilator 5
+(`make model`, `verilator --binary --timing`, into build/model/). Verilator was chosen over Icarus because the
+records below run the model for millions of steps: a 600 ns run of 66,000 steps takes about 0.05 s, and
+`make montecarlo` runs it 6,000 times. The model steps at 1/256 of the LO period.
 
-The record of commit f66061e reads:
+Each cell's current is the unit transconductance times its weight times the input division times the RF
+voltage at the pins. Each quad multiplies that current by plus one while its plus line is high and minus one
+while its minus line is high. Every line's rise and duty are those measured by the phase generator bench, and
+the model integrates each step exactly for edges inside it, with the RF taken as linear across the step. The
+quads of a path sum into a transimpedance zt / (1 + a1 s + a2 s^2) of the selected range. vdd reaches each
+output as c0 + c1 s, shaped by the same poles.
 
-| Range | Path | Rejection at 1 MHz | Output ripple, peak to peak |
-|---|---|---|---|
-| wide | I | 102.55 dB | 1.1 uV |
-| wide | Q | 99.78 dB | 2.0 uV |
-| narrow | I | 89.99 dB | 2.7 uV |
-| narrow | Q | 87.35 dB | 5.4 uV |
+The parameters come from block runs at the corner of the run:
 
-With nominal devices the two sides of the channel match, and the differential outputs carry only microvolts of the
-ripple. The narrow range reads about 12.5 dB less than the wide one, whose transimpedance is lower. Mismatch, which
-brings the parked supply_rejection row down to 54.45 dB at its worst, is not part of the record. Without the LO
-average the outputs swing 19 to 46 uV peak to peak, almost all of it LO residue. A scratch run of the wide range
-over 1.5 us with reltol=1e-4 read the first period (0.5 to 1.5 us) within 0.4 dB and 0.02 uV of the default
-tolerance, so the figures are not set by the simulator's tolerance. The parked supply deck reads 96 dB (I) and
-109 dB (Q) in the wide range at tt on nominal devices
-(`signoff sim signoff/carmix.toml supply --corner tt --samples 0`). The two runs took 1717 s of ngspice elapsed
-time together, 888 s of it analysis, with other simulations sharing the machine. Each holds 298,790 timepoints, a
-mean step of 8.4 ps.
+| Parameter | Bench | Figure |
+|---|---|---|
+| cell weights | core | each cell's transconductance over the unit mean, switches parked |
+| unit transconductance, input division | gm_unit | gm_unit_ms and in_div, bias and coupling network included |
+| zt, a1 and a2 of each range | tia | least-squares fit of the .ac transimpedance up to three times its corner |
+| supply coupling c0 and c1, each range and path | supply | real part and slope of the lowest .ac point, LO parked |
+| each line's rise and duty, both clock signs | phase_gen | edge times read after 64 ns, loaded by the core's gates |
 
-The model's waveform file must be a wrdata file written with wr_singlescale and wr_vecnames: a header line of
-column names that contains time, vdd, vi and vq, then one row of numbers a timepoint, time rising. It must hold at
-least 0.4 us before its last two ripple periods, its vdd must average 1.6 to 2.0 V and swing 50 mV within 5 % with
-a fundamental within 5 % of a square wave's, and each output must average within 200 mV of zero.
-`python3 -m carmix.ripple model FILE --range wide` prints its figures under the record's names.
+The bench `model` (carmix/model.py) is a signoff command whose `cell` lists every block. At its corner it
+runs those decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` as signoff runs a deck, writes the
+parameters of each clock sign to its run folder, runs the model (LO, 3LO and 5LO tones at 0 and 90 degrees in
+the wide range, the LO tone in the narrow range) and reads the settled outputs as the channel reader does. It
+then runs benches/model_gain.sp: one whole-channel transient with no tone at 51 % and +10 mV, whose LO lines are
+recorded, and the LO tone at 0 and 90 degrees replayed from that record, as the channel deck does. It prints
+gain_error_db, the model's wide-range gain less the transistors', with the model's gains and rejections, and
+exits non-zero when any simulation fails. The function bench's replay_error row bounds the replay's error at
+every corner. The bench `model_blocks` runs the block decks and the model alone (no supply deck, no
+transistor transient) and holds the project's rows model_hr3 and model_hr5 at the specification's 30 dB.
 
+MODEL_RESULTS
 
+The planted fault tests/faults/lo5_converter_copied.patch gives lo5's converter the latch outputs in lo1's
+order, a copied line, so lo5 runs in phase with lo1. It moves the model's HR3 from about 57.5 dB to 15.3 to
+15.4 dB at the three corners, and model_hr3 fails. Its reruns are the model_blocks bench at three corners,
+180 s of ngspice elapsed time with other simulations sharing the machine.
+
+## Records
+
+Records too long for CI run by make targets, once, and their results are committed in records/ as small CSV
+files whose first line or last column names the command and commit that made them. The model records take
+their parameters from a model_blocks (or model) run at tt on the extracted core.
+
+| Target | What runs | Result |
+|---|---|---|
+| `make spectra` | the model with a wanted tone at LO + 1 MHz beside blockers of the same amplitude at 3LO + 1.5 MHz, 5LO + 2 MHz, 7LO + 2.5 MHz, LO + 12 MHz and LO + 30 MHz, 4 us on a 250 kHz grid; also the gain curve, tones at LO + 0.25 to 20 MHz in both ranges | rejection 57.9, 62.7, 17.7, 8.7 and 18.8 dB (records/spectra.csv, spectrum.csv, gain_curve.csv) |
+| `make ripple` | a 50 mV square ripple at 1 MHz with 1 ns edges, 25 mV either side of 1.8 V, no tone, LO running, both ranges: the whole transistor channel (records/ripple.sp, 2.5 us a range) and the model | see below |
+| `make montecarlo` | 30 samples of the core and phase generator benches at tt, then 1,000 model draws with those samples' covariance (seed 1) | HR3 mean 47.39 dB, sigma 3.51 dB, worst 38.63 dB; HR5 mean 48.57 dB, sigma 3.81 dB, worst 39.53 dB (records/montecarlo*.csv), against the transistors' 40.21 and 44.89 dB means below |
+| `make mismatch` | the channel deck at tt over 30 samples | records/mismatch.csv, per sample |
+| `make psr` | the supply deck at the three corners over five samples | records/supply_rejection.csv, the datasheet's curve |
+
+The 7LO blocker passes, as it must with a three-level staircase, whose seventh harmonic is 1/7 of the
+fundamental. The out-of-band figures are the TIA's roll-off alone.
+
+The ripple record reads, at tt with nominal devices (transistors: `make ripple` at commit f66061e, 1717 s of
+ngspice elapsed time for both ranges with other simulations sharing the machine; model: the model bench's
+parameters at RIPPLE_COMMIT):
+
+| Range | Path | Transistors, rejection at 1 MHz | Model, rejection at 1 MHz | Transistors, ripple p-p | Model, ripple p-p |
+|---|---|---|---|---|---|
+| wide | I | 102.55 dB | 91.66 dB | 1.1 uV | 9.3 uV |
+| wide | Q | 99.78 dB | 95.11 dB | 2.0 uV | 6.2 uV |
+| narrow | I | 89.99 dB | 79.56 dB | 2.7 uV | 32.3 uV |
+| narrow | Q | 87.35 dB | 83.01 dB | 5.4 uV | 21.7 uV |
+
+With nominal devices the two sides of the channel match, so the transistors carry only microvolts of ripple.
+Both read the output after averaging over one LO period. The model reads 4 to 11 dB more ripple, for two named
+reasons. Its coupling is the parked supply deck's lowest point extended as c0 + c1 s, which reads about 5 dB
+high at 1 MHz where the deck's own response bends, and it leaves out the LO-running paths (the phase
+generator's edges and the switching quads), which the parked deck does not see. Its peak-to-peak figure also
+holds the edges that c1 passes. Mismatch, which brings the parked supply_rejection row down to 54.45 dB at its
+worst, is in neither record. A scratch run of the transistors' wide range with reltol=1e-4 read within 0.4 dB
+and 0.02 uV of the default tolerance.
 
 ## The drawn core
 
