@@ -27,8 +27,9 @@ SEED = 1
 
 def commit():
     found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=model.ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=model.ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # the records themselves are left out, since one target writes several of them in turn
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!records"],
+                           cwd=model.ROOT, capture_output=True, text=True).stdout.strip()
     if found.returncode != 0:
         raise ReadError("no git commit to name the run by")
     return found.stdout.strip() + ("+changes" if dirty else "")
