@@ -1,7 +1,6 @@
-carmix noise: double-sideband noise figure estimate from .noise and the settled gain
+carmix noise: double-sideband noise figure estimate from .noise of its parts and the settled gain
 .include channel_rig.inc
 .include ring_state.inc
-.param rf_ac=1
 vsup vdd 0 {vdd}
 
 .save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(rfn) v(vdd) v(xdut.xpg.duty_trim)
@@ -13,7 +12,7 @@ set wr_vecnames
 
 * 49 % duty and -10 mV, the clock sign of the bandwidth deck
 * The whole channel runs once with no tone and records its LO lines for 5 ns past the tone runs, which replay
-* them after the parked analyses (benches/channel_replay.inc).
+* them after the parked analyses (benches/channel_replay.inc) and give the settled conversion gain.
 alterparam clock_sign=-1
 alterparam tone_amp=0
 reset
@@ -28,7 +27,7 @@ wrdata lo_replay.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4)
 set wr_vecnames
 destroy all
 
-* parked noise: rf stage at the lo, baseband output at 1 MHz
+* the whole channel parked, for the row park_noise; the parts below park their own lo lines
 alterparam park_r=20k
 reset
 save all
@@ -49,24 +48,90 @@ if (abs(8*mean(high)-4) gt 0.1) or (abs(8*mean(low)-4) gt 0.1) or (abs(edges-1) 
 end
 echo "park_ok = $&park_ok"
 echo "park_control_v = $&v(xdut.xpg.xcorrect.control)"
-noise v(xdut.bbip,xdut.bbin) vrf lin 1 433meg 433meg
-let inoise = inoise_spectrum
-wrdata noise_rf.txt inoise
 destroy all
-noise v(outip,outin) vrf lin 1 1meg 1meg
+
+* the parts (benches/noise_parts.inc): the transconductor array into virtual grounds and the TIAs on the source
+* resistance of the running quads. carmix.reader joins them, per path, by the staircase mixer's noise equation
+*   F = sum over odd n of |W_n|^2/(n^2 |W_1|^2) + (pi^2/8) (U/|W_1|)^2 (F_park - 1) + N_tia/(2 G^2 H^2 4kT 50)
+* with W_n = sum of w_k exp(-j n theta_k), weights 5, 7, 5 at -45, 0 and 45 degrees, U = 17 units, F_park the
+* parked array's noise factor at the lo, N_tia the TIA's input noise current at 1 MHz times its transimpedance at
+* 10 kHz, squared, G the settled conversion gain of the tone runs and H the pin division of the source. The first
+* term is the source folded from the harmonics that the staircase passes, 1.053.
+shell cp run.sp replay_head.inc
+shell sed -i /^.include.cells.spice/q replay_head.inc
+* the closing card is spelled through a variable, so that the deck holds no second end card
+set card = end
+circbyline * carmix noise parts
+circbyline .include replay_head.inc
+circbyline .include benches/noise_parts.inc
+circbyline .$card
+
+* Source resistance of each TIA while the LO runs. A quad of 50 % duty turns its RF side's differential admittance
+* Y(f) into a baseband conductance of sum over odd n of 8/(pi^2 n^2) Re Y(n flo); the three quads of a path add.
+* Y is read through the parked switches at the odd harmonics up to 79 flo.
+alterparam probe=1
+reset
+op
+ac lin 40 433meg 34.207g
+let weight = 8/(pi^2*(real(frequency)/433e6)^2)
+let req_i = 1/(mean(weight*real(-i(vbbip)))*length(weight))
+let req_q = 1/(mean(weight*real(-i(vbbqp)))*length(weight))
+echo "tia_source_i_ohm = $&req_i"
+echo "tia_source_q_ohm = $&req_q"
+set req_i = "$&req_i"
+set req_q = "$&req_q"
+destroy all
+
+* the pin division of the rf source at the lo, each TIA's transimpedance at 10 kHz and its noise at 1 MHz on its
+* source resistance, and the array's noise at the lo into each path's grounds
+alterparam probe=0
+alterparam req_i=$req_i
+alterparam req_q=$req_q
+reset
+op
+ac lin 1 433meg 433meg
+let pins = mag(v(rfp)-v(rfn))
+set pins = "$&pins"
+destroy all
+ac lin 1 10k 10k
+let zt_i = mag(v(outip)-v(outin))
+let zt_q = mag(v(outqp)-v(outqn))
+set zt_i = "$&zt_i"
+set zt_q = "$&zt_q"
+destroy all
+noise v(outip,outin) itesti lin 1 1meg 1meg
+let inoise = inoise_spectrum
 let onoise = onoise_spectrum
-wrdata noise_bb.txt onoise
+let transimpedance = $zt_i
+wrdata noise_tia_i.txt inoise onoise transimpedance
+destroy all
+noise v(outqp,outqn) itestq lin 1 1meg 1meg
+let inoise = inoise_spectrum
+let onoise = onoise_spectrum
+let transimpedance = $zt_q
+wrdata noise_tia_q.txt inoise onoise transimpedance
+destroy all
+noise v(sensei) vrf lin 1 433meg 433meg
+let inoise = inoise_spectrum
+let onoise = onoise_spectrum
+let pins = $pins
+wrdata noise_rf_i.txt inoise onoise pins
+destroy all
+alterparam rf_path=1
+reset
+op
+noise v(senseq) vrf lin 1 433meg 433meg
+let inoise = inoise_spectrum
+let onoise = onoise_spectrum
+let pins = $pins
+wrdata noise_rf_q.txt inoise onoise pins
 destroy all
 
 * the replayed channel, as in the channel deck, for the tone runs
 set xtrtol = 7
-shell cp run.sp replay_head.inc
-shell sed -i /^.include.cells.spice/q replay_head.inc
 circbyline * carmix channel with its phase generator replayed
 circbyline .include replay_head.inc
 circbyline .include benches/channel_replay.inc
-* the closing card is spelled through a variable, so that the deck holds no second end card
-set card = end
 circbyline .$card
 
 alterparam clock_sign=-1

@@ -12,6 +12,8 @@ CLOCK_HZ = 1.732e9
 LO_HZ = CLOCK_HZ / 4
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0
+# baseband frequency of the TIA's noise run
+TIA_NOISE_HZ = 1e6
 
 # averaging window, in whole LO periods at the end of a run
 WINDOW_PERIODS = 16
@@ -278,23 +280,138 @@ def bandwidth(folder):
     return {"bw_wide_mhz": worst(corners), "bw_wide_i_mhz": corners[0], "bw_wide_q_mhz": corners[1]}
 
 
-def noise(folder, temperature):
-    """Double-sideband noise figure estimate from parked .noise runs and the settled transient gain.
+# Each path's staircase: its three cells' weights and the LO phases of their quads, in degrees.
+STAIRCASE_WEIGHTS = (5, 7, 5)
+STAIRCASE_PHASES_DEG = (-45.0, 0.0, 45.0)
+# Odd LO harmonics summed for the source's folding. Past them the sum of 1/n^2 leaves under 3e-6.
+FOLDING_HARMONICS = 200001
+NOISE_PATHS = ("i", "q")
 
-    The RF stage's noise factor is read at the LO frequency, input-referred to the 50 ohm source at the
-    simulation temperature. The baseband output noise is referred back through the transient conversion gain,
-    and the source noise reaches baseband from both sidebands.
+
+def staircase_weight(harmonic, weights=STAIRCASE_WEIGHTS, phases=STAIRCASE_PHASES_DEG):
+    """|W_n|, the magnitude of the sum of w_k exp(-j n theta_k) over one path's cells, at the nth LO harmonic."""
+    harmonic = numpy.asarray(harmonic, dtype=float)
+    total = sum(weight * numpy.exp(-1j * harmonic * math.radians(phase)) for weight, phase in zip(weights, phases))
+    return numpy.abs(total)
+
+
+def source_folding(weights=STAIRCASE_WEIGHTS, phases=STAIRCASE_PHASES_DEG, harmonics=FOLDING_HARMONICS):
+    """Source noise that reaches baseband from every odd LO harmonic, over the share of the LO's own two sidebands.
+
+    A square wave's nth harmonic is 1/n of its first, so the staircase passes the source at n flo with the weight
+    |W_n| / n. For 5:7:5 at 45 degrees |W_n| is 7 + 5 sqrt(2) where n is 1 or 7 modulo 8 and 7 - 5 sqrt(2)
+    where n is 3 or 5 modulo 8, so the sum is 1.053: the 7th, 9th, 15th ... harmonics fold, the others hardly.
     """
+    odd = numpy.arange(1, harmonics + 1, 2)
+    first = staircase_weight(1, weights, phases)
+    return float(numpy.sum((staircase_weight(odd, weights, phases) / odd) ** 2) / first ** 2)
+
+
+def array_scale(weights=STAIRCASE_WEIGHTS, phases=STAIRCASE_PHASES_DEG):
+    """(pi^2/8) (U/|W_1|)^2: the array's excess noise factor while the LO runs over that of the parked array.
+
+    Parked with every cell of a path at one sign, the U units' signals add in phase. Running, the signal converts
+    with (2/pi) |W_1| at each of the two sidebands, while each cell's own noise, independent of the others' and
+    taken white over the LO harmonics, is commuted by a square wave of unit mean square and reaches baseband whole.
+    """
+    units = sum(weights)
+    return math.pi ** 2 / 8 * (units / staircase_weight(1, weights, phases)) ** 2
+
+
+def _noise_file(folder, name, columns, frequency):
+    table = load(Path(folder) / name, ("frequency",) + columns, least=1)
+    if abs(table["frequency"][0] / frequency - 1) > 1e-6:
+        raise ReadError(f"{name}: read at {table['frequency'][0]:.6g} Hz, not at {frequency:.6g} Hz")
+    values = {column: float(table[column][0]) for column in columns}
+    for column, value in values.items():
+        if not value > 0:
+            raise ReadError(f"{name}: {column} is {value:g}")
+    return values
+
+
+def noise_path(folder, path, gain, source):
+    """Noise factor of one path and its parts.
+
+    gain is the path's settled conversion gain, pin volts to output volts.
+    """
+    rf = _noise_file(folder, f"noise_rf_{path}.txt", ("inoise", "onoise", "pins"), LO_HZ)
+    tia = _noise_file(folder, f"noise_tia_{path}.txt", ("inoise", "onoise", "transimpedance"), TIA_NOISE_HZ)
+    if rf["pins"] > 1:
+        raise ReadError(f"noise_rf_{path}.txt: the pins carry {rf['pins']:g} of the source's voltage")
+    parked = rf["inoise"] ** 2 / source
+    if parked < 1:
+        raise ReadError(f"noise_rf_{path}.txt: a noise factor of {parked:.4g}, under the source's own")
+    folding = source_folding()
+    array = array_scale() * (parked - 1)
+    # The TIA's input noise current at 1 MHz, through the transimpedance that the settled gain holds.
+    amplifier = (tia["inoise"] * tia["transimpedance"]) ** 2 / (2 * gain ** 2 * rf["pins"] ** 2 * source)
+    # The ideal conversion, beside the settled one: (2/pi) |W_1| / U times the parked array's current per pin
+    # volt, times the TIA's transimpedance. The sense reads a path's differential current i, into one ground and
+    # out of the other, as 2 i, and the TIA's test source drives i, hence the half.
+    parked_gain = rf["onoise"] / rf["inoise"] / rf["pins"]
+    ideal = 2 / math.pi * staircase_weight(1) / sum(STAIRCASE_WEIGHTS) * parked_gain / 2 * tia["transimpedance"]
+    return {
+        "total": folding + array + amplifier, "folding": folding, "array": array, "amplifier": amplifier,
+        "parked": parked, "tia_in_pa": 1e12 * tia["inoise"], "gain": gain, "ideal": float(ideal),
+    }
+
+
+def noise(folder, temperature):
+    """Double-sideband noise figure estimate from .noise of the channel's parts and the settled transient gain.
+
+    ngspice has no periodic noise analysis, so the noise deck simulates the parts that a running LO joins, and
+    this reader joins them by the noise equation of the staircase mixer. Per path (I and Q):
+
+        F = sum over odd n of |W_n|^2 / (n^2 |W_1|^2)                      source, folded from the harmonics
+          + (pi^2/8) (U/|W_1|)^2 (F_park - 1)                               transconductor array
+          + N_tia / (2 G^2 H^2 4 k T R_s)                                   TIA
+
+    W_n is the sum of w_k exp(-j n theta_k) over the path's cells, weights w = 5, 7, 5 at LO phases theta = -45, 0
+    and 45 degrees, and U = 17, their units. R_s is the 50 ohm source and T the simulation temperature.
+
+    The source term is 1.053: the staircase passes the source at the 7th, 9th, 15th, 17th ... harmonics with the
+    weight 1/n and rejects it at the 3rd, 5th, 11th, 13th ... but for the 5:7:5 residue (source_folding).
+
+    F_park is the array's noise factor at the LO, from the parked .noise of the transconductor array from the
+    source into ideal virtual grounds, with every cell of the path at one sign, so that U units add in phase. The
+    cells' own noise does not cancel in the staircase, and taken white over the LO harmonics it reaches baseband
+    whole, while the signal converts with (2/pi)|W_1| at each sideband: hence the factor 1.80 (array_scale).
+
+    N_tia is the TIA's output noise at 1 MHz, written as its input noise current at 1 MHz times its transimpedance
+    at 10 kHz, so that it reads against the settled gain. Both come from the TIA whose inputs are joined by the
+    quads' source resistance while the LO runs (the RF side's admittance turned to baseband by the commuting
+    quads, which the deck computes). It is referred to the input through both sidebands of the settled conversion
+    gain G (pin volts to output volts, from the transient runs) and the pin division H of the source at the LO.
+
+    nf_dsb_db is the worse path. nf_rf_db is the RF stage alone (source and array terms), nf_tia_db what the TIA
+    alone would give behind a noiseless array (1 plus its term), nf_park_db the parked array's own figure, and
+    the shares are those of the excess noise F - 1. tia_in_pa is the TIA's input noise current at 1 MHz in
+    pA/sqrt(Hz), and cg_ideal_db the conversion gain that the parts give with ideal commuting, beside the
+    settled cg_settled_db, as a check on the parts' scale.
+    """
+    if not temperature > -273.15:
+        raise ReadError(f"a temperature of {temperature} C")
     found = settled(folder, "noise", ("h1_0", "h1_90"), marks=("mark",), base_marks=("duty_trim",))
     check_sense(found)
-    gain = worst(path_gains(found, "h1"))
-    radio = load(Path(folder) / "noise_rf.txt", ("frequency", "inoise"), least=1)
-    base = load(Path(folder) / "noise_bb.txt", ("frequency", "onoise"), least=1)
+    gains = path_gains(found, "h1")
     source = 4 * BOLTZMANN * (temperature + 273.15) * SOURCE_OHM
-    radio_factor = radio["inoise"][0] ** 2 / source
-    baseband_factor = base["onoise"][0] ** 2 / (2 * gain ** 2 * source)
-    return {"nf_dsb_db": 10 * math.log10(radio_factor + baseband_factor),
-            "nf_rf_db": 10 * math.log10(radio_factor)}
+    paths = {path: noise_path(folder, path, gain, source) for path, gain in zip(NOISE_PATHS, gains)}
+    worse = max(paths.values(), key=lambda each: each["total"])
+    excess = worse["total"] - 1
+    return {
+        "nf_dsb_db": 10 * math.log10(worse["total"]),
+        "nf_dsb_i_db": 10 * math.log10(paths["i"]["total"]),
+        "nf_dsb_q_db": 10 * math.log10(paths["q"]["total"]),
+        "nf_rf_db": 10 * math.log10(worse["folding"] + worse["array"]),
+        "nf_tia_db": 10 * math.log10(1 + worse["amplifier"]),
+        "nf_park_db": 10 * math.log10(worse["parked"]),
+        "array_share_pct": 100 * worse["array"] / excess,
+        "tia_share_pct": 100 * worse["amplifier"] / excess,
+        "folding_share_pct": 100 * (worse["folding"] - 1) / excess,
+        "tia_in_pa": worse["tia_in_pa"],
+        "cg_settled_db": db(worse["gain"]),
+        "cg_ideal_db": db(worse["ideal"]),
+    }
 
 
 LINES = 8

@@ -340,3 +340,26 @@ Noise deck at the other clock sign
    The README said the noise deck runs at the clock sign of the bandwidth deck (49 % and -10 mV), but the deck
    never set it and ran at the default, 51 % and +10 mV. The deck now sets clock_sign=-1. Its whole-channel
    tone runs are replayed from one recorded no-tone run, which took the deck from about 180 s to 102 s at tt.
+
+Noise figure read through 7 of 17 units at fast_hot
+   The previous noise deck took the RF stage's noise factor from a parked ``.noise`` of the whole channel, at 433
+   MHz from the source to the I quads' baseband nets. At tt and slow_cold the ring parks with lo7, lo0, lo1 and
+   lo2 high, so every I quad passes its cell with one sign and the I nets carry all 17 units. At fast_hot it
+   parks with lo1 to lo4 high, at either clock sign and with or without a transient before, so the I quads pass
+   -5 - 7 + 5 = -7 units, while the noise of all 17 units and the TIA's reaches the nets. The input-referred
+   noise then read 9.10 nV/sqrt(Hz) (19.23 dB) against 3.50 nV/sqrt(Hz) (11.70 dB) at tt, and (17/7)^2 accounts
+   for 7.7 dB of it; the Q nets, which carry 17 units in that state, read 3.87 nV/sqrt(Hz) (11.81 dB). The
+   circuits and the noise deck of commit dd7cb72 park the same way at fast_hot on this machine and read 8.99
+   nV/sqrt(Hz) (19.2 dB), so the 11.85 dB recorded for the CI run of dd7cb72 is not reproduced, and the later
+   commits are not the cause. The entry "Larger latch load stranded the park" above saw the same mechanism at tt.
+   The noise deck now parks the LO lines of its own parts circuit from bench sources (benches/noise_parts.inc),
+   so its figures no longer depend on the ring's park; the whole channel is still parked for the row park_noise.
+
+TIA noise with the parked quads' source impedance
+   Parked, the quads show the TIA its coupling capacitors at baseband, about 10 kOhm at 1 MHz, and the TIA's own
+   devices gave 13.9 nV/sqrt(Hz) at its output at tt (a parked ``.noise`` of the channel, split by device). While
+   the LO runs, the quads turn the RF side's admittance at the LO harmonics into a baseband resistance between
+   the TIA inputs, 1.17 kOhm at tt, of which the fundamental gives 0.46 of the 0.86 mS and the quad nodes'
+   switched capacitance most of the rest. Against 2.4 kOhm of feedback that raises the gain of the TIA's
+   input noise from about 1.1 to about 5, and the TIA on that resistance gives 49.2 nV/sqrt(Hz). The noise deck
+   reads the TIA on the translated resistance, which it computes at each corner.

@@ -120,24 +120,133 @@ def test_corner_frequency_interpolates_and_refuses_a_flat_curve():
         reader.corner_frequency([(0, 0), (2.5, 0.5), (5, 0.2)])
 
 
-def write_noise(folder, inoise, onoise):
-    (folder / "noise_rf.txt").write_text(f"frequency inoise\n4.33e8 {inoise:.6e}\n")
-    (folder / "noise_bb.txt").write_text(f"frequency onoise\n1e6 {onoise:.6e}\n")
+SOURCE_27C = 4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM
+# 7 + 5 sqrt(2), the staircase's weight at the LO, against the 17 units of a path
+FIRST = 7 + 5 * math.sqrt(2)
+# the source's folding by the 5:7:5 staircase, in closed form: the sum of 1/(8k + a)^2 over all integers k is
+# (pi/8)^2 / sin^2(pi a/8)
+FOLDING = (math.pi ** 2 / (64 * math.sin(math.pi / 8) ** 2)
+           + ((7 - 5 * math.sqrt(2)) / FIRST) ** 2 * math.pi ** 2 / (64 * math.sin(3 * math.pi / 8) ** 2))
+ARRAY = math.pi ** 2 / 8 * (17 / FIRST) ** 2
+# a TIA input noise current far below any that the tests refer to the input
+QUIET = 1e-20
 
 
-def test_noise_figure_of_a_noiseless_channel_is_the_source_alone(tmp_path):
+def write_noise(folder, parked=(1.0, 1.0), tia=(QUIET, QUIET), pins=1.0, rf_hz=reader.LO_HZ, parked_gain=0.015,
+                transimpedance=4800.0, rolloff=0.9):
+    """The parts' files: each path's parked array noise factor and TIA input noise current in A/sqrt(Hz).
+
+    parked_gain is the array's sensed current per pin volt, transimpedance the TIA's at 10 kHz, and rolloff what
+    is left of it at 1 MHz, where the TIA's output noise is read.
+    """
+    for path, factor, current in zip(("i", "q"), parked, tia):
+        inoise = math.sqrt(factor * SOURCE_27C)
+        synthetic._write(folder / f"noise_rf_{path}.txt", {
+            "frequency": [rf_hz], "inoise": [inoise], "onoise": [inoise * parked_gain * pins], "pins": [pins]})
+        synthetic._write(folder / f"noise_tia_{path}.txt", {
+            "frequency": [1e6], "inoise": [current], "onoise": [current * transimpedance * rolloff],
+            "transimpedance": [transimpedance]})
+
+
+def tia_current(gain, transimpedance=4800.0):
+    """The TIA input noise current whose output noise equals the source's through both sidebands of gain."""
+    return math.sqrt(2 * gain ** 2 * SOURCE_27C) / transimpedance
+
+
+def noise_figures(folder, gain_i=20.0, gain_q=20.0, **options):
+    synthetic.runs(folder, "noise", gain_i=gain_i, gain_q=gain_q)
+    write_noise(folder, **options)
+    return reader.noise(folder, 27.0)
+
+
+def test_source_folding_matches_its_closed_form():
+    assert reader.source_folding() == pytest.approx(FOLDING, rel=1e-5)
+    # a plain square wave folds the source from every odd harmonic: pi^2/8
+    assert reader.source_folding((1,), (0.0,)) == pytest.approx(math.pi ** 2 / 8, rel=1e-5)
+    assert reader.array_scale() == pytest.approx(1.8008, abs=1e-4)
+
+
+def test_noise_figure_of_a_noiseless_chain_is_the_source_folding(tmp_path):
+    found = noise_figures(tmp_path)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(FOLDING), abs=1e-4)
+    assert found["nf_rf_db"] == pytest.approx(10 * math.log10(FOLDING), abs=1e-4)
+    assert found["nf_tia_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_array_noise_is_scaled_by_the_staircase(tmp_path):
+    # parked array noise equal to the source's: F_park = 2
+    found = noise_figures(tmp_path, parked=(2.0, 2.0))
+    assert found["nf_park_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(FOLDING + ARRAY), abs=1e-4)
+    assert found["array_share_pct"] == pytest.approx(100 * ARRAY / (FOLDING + ARRAY - 1), abs=1e-3)
+
+
+def test_tia_noise_is_referred_through_both_sidebands(tmp_path):
+    # TIA output noise equal to the source's through both sidebands of a gain of 20: the TIA term is 1
+    found = noise_figures(tmp_path, tia=(tia_current(20.0),) * 2)
+    assert found["nf_tia_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(FOLDING + 1), abs=1e-3)
+    assert found["tia_share_pct"] == pytest.approx(100 / FOLDING, abs=0.01)
+
+
+def test_pin_division_refers_the_tia_to_the_source(tmp_path):
+    # the pins carry half of the source, so the gain per source volt is halved and the TIA term is 4
+    found = noise_figures(tmp_path, tia=(tia_current(20.0),) * 2, pins=0.5)
+    assert found["nf_tia_db"] == pytest.approx(10 * math.log10(5), abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(20.0, 10.0), (10.0, 20.0)])
+def test_noise_figure_is_the_worse_path_in_either_order(tmp_path, gains):
+    # the same TIA noise behind half the gain is four times the TIA term
+    found = noise_figures(tmp_path, gain_i=gains[0], gain_q=gains[1], tia=(tia_current(10.0),) * 2)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(FOLDING + 1), abs=1e-3)
+    lower, higher = ("i", "q") if gains[0] < gains[1] else ("q", "i")
+    assert found[f"nf_dsb_{lower}_db"] == pytest.approx(found["nf_dsb_db"])
+    assert found[f"nf_dsb_{higher}_db"] == pytest.approx(10 * math.log10(FOLDING + 0.25), abs=1e-3)
+    assert found["cg_settled_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_ideal_conversion_gain_is_read_from_the_parts(tmp_path):
+    # (2/pi) (|W_1|/17) times half the sensed gain, times the transimpedance
+    found = noise_figures(tmp_path, parked_gain=0.015, transimpedance=4800.0)
+    ideal = 2 / math.pi * FIRST / 17 * 0.015 / 2 * 4800.0
+    assert found["cg_ideal_db"] == pytest.approx(20 * math.log10(ideal), abs=1e-3)
+    assert found["tia_in_pa"] == pytest.approx(1e12 * QUIET, rel=1e-6)
+
+
+@pytest.mark.parametrize("rolloff", [0.9, 0.5])
+def test_tia_is_referred_through_its_low_frequency_transimpedance(tmp_path, rolloff):
+    # the output noise at 1 MHz rolls off with the transimpedance; the input noise current sets the term
+    found = noise_figures(tmp_path, tia=(tia_current(20.0),) * 2, rolloff=rolloff)
+    assert found["nf_tia_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_rf_i.txt", "noise_rf_q.txt", "noise_tia_i.txt", "noise_tia_q.txt"])
+def test_noise_part_missing_or_garbled_fails(tmp_path, name):
     synthetic.runs(tmp_path, "noise")
-    source = math.sqrt(4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM)
-    write_noise(tmp_path, source, 0.0)
-    assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(0.0, abs=1e-6)
+    write_noise(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(reader.ReadError, match=f"{name}: no such file"):
+        reader.noise(tmp_path, 27.0)
+    (tmp_path / name).write_text("frequency inoise onoise pins transimpedance\n4.33e8 2.0e-9 3,1e-11 1.0 4.8e3\n")
+    with pytest.raises(reader.ReadError, match="not a row of numbers"):
+        reader.noise(tmp_path, 27.0)
 
 
-def test_noise_figure_adds_the_baseband_share(tmp_path):
-    synthetic.runs(tmp_path, "noise", gain_i=20.0, gain_q=10.0)
-    source = 4 * reader.BOLTZMANN * 300.15 * reader.SOURCE_OHM
-    # baseband noise equal to the source's share through the lower gain doubles the noise factor
-    write_noise(tmp_path, math.sqrt(source), math.sqrt(2 * 10.0 ** 2 * source))
-    assert reader.noise(tmp_path, 27.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=0.02)
+def test_noise_part_at_another_frequency_fails(tmp_path):
+    synthetic.runs(tmp_path, "noise")
+    write_noise(tmp_path, rf_hz=1e6)
+    with pytest.raises(reader.ReadError, match="not at"):
+        reader.noise(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("options", [{"parked": (0.5, 1.0)}, {"pins": 1.5}, {"tia": (QUIET, 0.0)}])
+def test_noise_part_out_of_reach_fails(tmp_path, options):
+    # an array quieter than its source, pins above the source, or a silent TIA come from a wrong run
+    synthetic.runs(tmp_path, "noise")
+    write_noise(tmp_path, **options)
+    with pytest.raises(reader.ReadError):
+        reader.noise(tmp_path, 27.0)
 
 
 def _drop_column(path, name):
@@ -146,11 +255,13 @@ def _drop_column(path, name):
     path.write_text("\n".join(" ".join(word for column, word in enumerate(row) if column != index) for row in rows) + "\n")
 
 
-@pytest.mark.parametrize("run, column", [("noise_h1_0.txt", "mark"), ("noise_none.txt", "duty_trim")])
+@pytest.mark.parametrize("run, column", [("noise_h1_0.txt", "mark"), ("noise_none.txt", "duty_trim"),
+                                         ("noise_rf_q.txt", "pins")])
 def test_noise_refuses_a_run_from_the_wrong_circuit(tmp_path, run, column):
-    # the tone runs replay the LO lines and the no-tone run is the whole channel that recorded them
+    # the tone runs replay the LO lines, the no-tone run is the whole channel that recorded them, and the array's
+    # runs carry the pin division of the parts' circuit
     synthetic.runs(tmp_path, "noise")
-    write_noise(tmp_path, 1e-9, 1e-9)
+    write_noise(tmp_path)
     _drop_column(tmp_path / run, column)
     with pytest.raises(reader.ReadError):
         reader.noise(tmp_path, 27.0)
@@ -159,6 +270,14 @@ def test_noise_refuses_a_run_from_the_wrong_circuit(tmp_path, run, column):
 def test_noise_needs_a_temperature(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert reader.main(["noise", str(tmp_path)]) == 1
+
+
+def test_noise_command_prints_figures(tmp_path, capsys):
+    synthetic.runs(tmp_path, "noise")
+    write_noise(tmp_path, parked=(2.0, 2.0))
+    assert reader.main(["noise", str(tmp_path), "--temp", "27"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["nf_dsb_db"]) == pytest.approx(10 * math.log10(FOLDING + ARRAY), abs=1e-3)
 
 
 @pytest.mark.parametrize("worse", ["pos", "neg"])

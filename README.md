@@ -24,7 +24,8 @@ bias (constant gm) -- vddgm (3.1 mA), TIA and phase generator references, vcm
 Every figure below was made by one run of `bash .ci/run` on a fresh clone of commit d43bdc6 with nothing else
 running on the machine. It ran `signoff run signoff/carmix.toml` at the three corners of the locked limits,
 with five fixed-seed mismatch samples where a row asks for them, and `signoff run signoff/core.toml`, and both
-ended `SIGNOFF OPEN`. In every channel deck the core (the transconductor array and the switch bank) is the
+ended `SIGNOFF OPEN`. The noise row alone comes from later `signoff sim` runs of the split estimate
+(below). In every channel deck the core (the transconductor array and the switch bank) is the
 drawn core's merged extraction, and the other blocks (bias, gm_network, phase generator, TIAs) are schematics
 with estimated wire loads. signoff labels such a row "met on the schematic" because not every block is
 extracted. Nothing here comes from the model, which is not built yet. The worst value over the corners and
@@ -49,7 +50,7 @@ the same corner, sample and sign (below).
 | power | at most 20 mW | 16.62 mW | tt | met, extracted core |
 | model_agreement | at most 1 dB | none | | pending: the model is not built |
 | hr3_typical_stretch | at least 40 dB | 41.95 dB | tt | met (stretch), extracted core |
-| noise_figure_stretch, estimate from .noise | at most 8 dB | 19.25 dB | fast_hot (11.85 dB at tt) | missed (stretch), extracted core |
+| noise_figure_stretch, estimate from .noise | at most 8 dB | 11.42 dB | slow_cold (11.09 dB at tt), `signoff sim` of the split estimate (below) | missed (stretch), extracted core |
 
 By clock sign, at 51 % and +10 mV against 49 % and -10 mV: HR3 41.95 and 42.72 dB, HR5 54.05 and 52.50 dB at
 tt; HR3 43.40 and 42.01 dB, HR5 50.37 and 50.43 dB at slow_cold; HR3 41.95 and 42.00 dB, HR5 53.67 and 53.41 dB
@@ -141,13 +142,46 @@ scratch operating point that no committed bench prints; it was not measured agai
 25.37 mW in the CI run of d43bdc6, mostly because the constant-gm reference, and with it the transconductor
 current, rises by about half. Power is specified at typical only.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
-so the noise deck adds the RF stage's noise factor from a parked `.noise` at the LO frequency to the baseband
-output noise at 1 MHz referred back through the settled transient gain. The parked RF figure also counts the
-TIA's own output noise that reaches the quad side at the LO frequency, so it is pessimistic. In the CI run of
-d43bdc6 the estimate read 11.85 dB at tt, 11.67 dB at slow_cold and 19.25 dB at fast_hot. The fast_hot figure
-was 11.85 dB in the CI run of dd7cb72, before the noise deck took its LO lines from a whole-channel run and
-before the core was drawn, and the cause of the rise has not been traced.
+The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the noise deck simulates the parts that the running LO joins and carmix/reader.py joins
+them, per path, by the noise equation of the staircase mixer:
+
+```
+F = sum over odd n of |W_n|^2 / (n^2 |W_1|^2)      source, folded from the LO harmonics
+  + (pi^2/8) (U/|W_1|)^2 (F_park - 1)               transconductor array
+  + N_tia / (2 G^2 H^2 4kT 50 Ohm)                  TIA
+```
+
+W_n is the sum of w_k exp(-j n theta_k) over the path's cells (5, 7 and 5 at -45, 0 and 45 degrees) and U = 17
+units. The source term is 1.053: the staircase passes the source at the 7th, 9th, 15th ... harmonics with the
+weight 1/n and rejects the others but for the 5:7:5 residue. F_park is the noise factor of the transconductor
+array alone at 433 MHz, from the 50 Ohm source into ideal virtual grounds at vcm, with the LO lines parked from
+bench sources so that every cell of the path passes with one sign (benches/noise_parts.inc). The cells' own
+noise does not cancel in the staircase and, taken white over the LO harmonics, reaches baseband whole, while the
+signal converts with (2/pi) |W_1| at each sideband, hence the factor 1.80. At tt the parked array's noise current
+reads within 6 % from 433 MHz to 15 times that (a scratch run of the same circuit). N_tia is the TIA's input
+noise current at 1 MHz times its transimpedance at 10 kHz, squared, with its inputs joined by the resistance that
+the running quads present, which the deck
+computes from the RF side's admittance at the odd LO harmonics up to the 79th (1.17 kOhm at tt). It is referred
+to the input through both sidebands of the settled conversion gain G of the replayed tone runs and the pin
+division H of the source. The reader also prints the ideal conversion gain of the parts, which reads within 0.4
+dB of the settled one at each corner.
+
+`signoff sim` of the noise deck at each corner, one run at a time with the machine otherwise near idle, read:
+
+| Corner | nf_dsb_db | nf_rf_db, RF stage alone | nf_tia_db, TIA alone | Array share of F - 1 | TIA share | TIA source | Elapsed |
+|---|---|---|---|---|---|---|---|
+| tt | 11.09 dB | 9.13 dB | 7.53 dB | 60.2 % | 39.3 % | 1.17 kOhm | 116.4 s |
+| slow_cold | 11.42 dB | 9.08 dB | 8.30 dB | 54.8 % | 44.8 % | 1.29 kOhm | 105.9 s |
+| fast_hot | 11.22 dB | 9.08 dB | 7.89 dB | 57.5 % | 42.1 % | 0.95 kOhm | 117.2 s |
+
+The I path is the worse one at every corner, by 0.02 to 0.08 dB. The transconductor array dominates; the parked
+array's own figure is 6.9 to 7.0 dB at every corner, and the staircase's weights and the folding of the cells'
+noise raise its share by 1.80. The TIA comes next, because its input noise sees a gain near 5 at tt on the low
+source resistance of the running quads (doc/failures.rst, TIA noise with the parked quads' source impedance). The
+previous split read 19.25 dB at fast_hot because the ring parks there with lo1 to lo4 high and the I quads then
+passed 7 of their 17 units (doc/failures.rst, Noise figure read through 7 of 17 units at fast_hot). The previous
+deck took 119.9 s at fast_hot under the same conditions.
 
 ## The drawn core
 
@@ -284,7 +318,7 @@ extraction of the drawn core.
 | bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1095 s | 370 s |
 | function, four whole-channel runs and one replayed run | 3 | 771 s | 262 s |
 | phase_gen, 90 ns at one clock sign a run | 42 (3 corners at both signs, 30 samples, 6 fault runs) | 926 s | 24 s |
-| noise, one whole-channel run, replayed tone runs and a parked .noise | 3 | 283 s | 98 s |
+| noise, one whole-channel run, replayed tone runs and a parked .noise (the deck before the split estimate) | 3 | 283 s | 98 s |
 | startup, 1 us and 100 us ramps | 6 | 543 s | 145 s |
 | supply, stability, core, gm_unit, tia | 75 | 124 s | 9 s |
 | core configuration, core bench on the resistance extraction | 6 (3 corners, 3 fault runs) | 143 s | 26 s |
@@ -309,7 +343,7 @@ pole, so the rejection ratios are not affected to first order. The sign-off tole
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit and channel_replay.inc the channel less its phase generator, driven by recorded LO lines; blocks.toml lists the schematics, the block benches and their rows for both configurations |
+| benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit, channel_replay.inc the channel less its phase generator, driven by recorded LO lines, and noise_parts.inc the noise deck's parts; blocks.toml lists the schematics, the block benches and their rows for both configurations |
 | carmix/reader.py | reads the channel, function, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
 | layout/ | hr_core.tcl, the Magic script that draws the core; extract.tcl, the core's own extraction; plot.py, the layout plot |
 | tools/ | merge_fingers.py merges the extracted fingers into the schematic's devices (`make extract`); cost.py sums each ngspice run log's `Total elapsed time` in sign-off run folders, per bench (`make cost`) |
