@@ -245,7 +245,7 @@ fundamental. The out-of-band figures are the TIA's roll-off alone.
 
 The ripple record reads, at tt with nominal devices (transistors: `make ripple` at commit f66061e, 1717 s of
 ngspice elapsed time for both ranges with other simulations sharing the machine; model: the model bench's
-parameters at RIPPLE_COMMIT):
+parameters at commit 7348557):
 
 | Range | Path | Transistors, rejection at 1 MHz | Model, rejection at 1 MHz | Transistors, ripple p-p | Model, ripple p-p |
 |---|---|---|---|---|---|
