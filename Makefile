@@ -99,6 +99,7 @@ model: build/model/Vcarmix_channel_tb
 
 build/model/Vcarmix_channel_tb: $(MODEL_SOURCES)
 	rm -rf build/model
+	mkdir -p build/model
 	$(VERILATOR) --binary --timing -j 1 -Wall -Wno-BLKSEQ --top-module carmix_channel_tb -Mdir build/model $(MODEL_SOURCES) > /dev/null
 	test -x $@
 
