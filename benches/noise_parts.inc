@@ -1,21 +1,9 @@
-* The noise deck's parts: the transconductor array from the 50 Ohm source into bench virtual grounds, and the two
-* TIAs on the source resistance that the running quads present to them.
-* The noise deck loads this file as a second circuit behind the corner's lines of its own run.sp. Bias,
-* gm_network, hr_core and the TIAs are the blocks of circuits/carmix.spice with its estimated routes, less the
-* phase generator, whose reference diode stands in for it as in benches/channel_replay.inc.
-*
-* Array. The quads' baseband sides, the TIA inputs in the channel, sit at ideal virtual grounds held at vcm, the
-* TIA inputs' DC level, and the LO lines at bench levels. The noise output is the differential current into the
-* grounds of one path, turned into volts by two current-controlled sources of 1 Ohm, so that neither a TIA nor a
-* sense resistor adds noise to it. rf_path=0 parks lo7, lo0, lo1 and lo2 high, which passes all 17 units of the
-* I cells into the I grounds with one sign; rf_path=1 parks lo1 to lo4 high, which does the same for the Q cells.
-* With probe=1 the RF source is silent and each path's grounds carry a differential AC drive, so that an .ac
-* reads the admittance of the quads' RF side through their parked switches.
-*
-* TIAs. Each TIA's inputs are joined by req_i or req_q, the resistance that the quads present at baseband while
-* the LO runs (the deck computes it from the probe run). It is written noiseless, because its noise is the
-* array's, which the array's own run counts. itesti and itestq inject the differential test current that refers
-* each TIA's output noise to its input.
+* Loaded by the noise deck as a second circuit behind the corner's lines of its own run.sp. rf_path=0 parks lo7,
+* lo0, lo1 and lo2 high, so all 17 I units reach the I grounds with one sign, and rf_path=1 parks lo1 to lo4 high
+* for the Q units. The grounds' currents are read through 1 Ohm current-controlled sources, so that no sense
+* resistor adds noise. With probe=1 the source is silent and the grounds carry a differential drive, for the
+* quads' RF-side admittance. req_i and req_q, the running quads' baseband resistance, are written noiseless,
+* because their noise is the array's, which its own run counts.
 .param rf_path=0 probe=0 req_i=1e12 req_q=1e12
 
 vsup vdd 0 {vdd}

@@ -1,8 +1,7 @@
 `timescale 1ps / 1fs
 
-// Real-number model of one carmix channel. Every tick advances it by one step of exactly lo_period/STEPS,
-// with rf and vdd sampled at the end of the step. The parameters come from the block benches at one corner,
-// through the file named by +params=FILE (carmix/model.py writes it).
+// Every tick advances the model by exactly lo_period/STEPS, with rf and vdd sampled at the end of the step,
+// so that the LO phase never drifts with the simulator's time unit. +params=FILE names the block-run parameters.
 module carmix_channel #(
   parameter int STEPS = 256
 ) (

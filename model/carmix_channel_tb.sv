@@ -1,9 +1,5 @@
 `timescale 1ps / 1fs
 
-// Drives the model with rf tones and a square supply ripple, and writes its outputs.
-//   +params=FILE  block-run parameters      +tones=FILE  lines of frequency (Hz), amplitude (V), phase (deg)
-//   +stop=S  run length (s)                 +out=FILE  time, vdd, vi and vq from +from=S, every +every=N steps
-//   +narrow=0|1                             +ripple=VPP  square ripple on vdd, +ripple_hz (1 MHz), +ripple_edge (1 ns)
 module carmix_channel_tb;
 
   localparam int MAX_TONES = 16;

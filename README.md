@@ -19,6 +19,9 @@ clkp,clkn (1.732 GHz, CML) -- phase_gen (CML divide by 4) -- lo0..lo7
 bias (constant gm) -- vddgm (3.1 mA), TIA and phase generator references, vcm
 ```
 
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions, electrical characteristics and main
+curves.
+
 ## Results
 
 Every figure below was made by one run of `bash .ci/run` on a fresh clone of commit d43bdc6 with nothing else
@@ -356,9 +359,9 @@ core, it read a replay error of -73.5 dB at tt, -89.2 dB at slow_cold and -86.6 
 
 ## Running it
 
-The project needs ngspice, Magic, the SKY130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, a Python
-with the klayout module for the layout plot (`PYTHON_EXE`), and `signoff`, the
-sign-off tool installed on this machine. `signoff` is not part of the project. Its last line is the verdict, and
+The project needs ngspice, Magic, Verilator 5 with a C++ compiler, the SKY130A PDK under `PDK_ROOT`, Python 3
+with NumPy and pytest, Matplotlib for the datasheet's curves (`make datasheet`, not run in CI), a Python with the
+klayout module for the layout plot (`PYTHON_EXE`), and `signoff`, the sign-off tool installed on this machine. `signoff` is not part of the project. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
@@ -376,16 +379,20 @@ make bench BENCH=channel CORNER=tt
 ```
 
 `make layout` draws the core, `make extract` writes its merged extraction, on which every channel deck
-depends, and `make plot` redraws doc/hr_core_layout.png from the GDS. `make channel` runs the channel deck
-at typical and prints its figures. Three targets run outside CI:
-`make crossings` runs the block benches at the crossing corners (doc/crossings.rst holds its results),
-`make mismatch` runs the channel deck at tt over 30 fixed-seed mismatch samples into `build/mismatch/`, and
-`make ripple` runs the supply ripple record into `build/ripple/` and rewrites records/ripple_transistors.csv
-(below). `make cost`
-sums the ngspice runs' elapsed times of the last `signoff run` per bench.
-`make check` runs the tests, prints the open items and then `signoff run signoff/carmix.toml` and `signoff run
-signoff/core.toml`, which leave `spec/table.md` and `spec/values.csv` in `build/signoff/carmix/` and
-`build/signoff/core/`.
+depends, and `make plot` redraws doc/hr_core_layout.png from the GDS. `make model` builds the model, and
+`make channel` runs the channel deck at typical and prints its figures. `make cost` sums the ngspice runs'
+elapsed times of the last `signoff run` per bench. `make check` builds the model, runs the tests, prints the
+open items and then `signoff run signoff/carmix.toml` and `signoff run signoff/core.toml`, which leave
+`spec/table.md` and `spec/values.csv` in `build/signoff/carmix/` and `build/signoff/core/`.
+
+These targets run outside CI and write their results into records/ or doc/:
+
+| Target | Runs |
+|---|---|
+| `make crossings` | the block benches at the crossing corners (doc/crossings.rst) |
+| `make mismatch` | the channel deck at tt over 30 fixed-seed samples, into records/mismatch.csv |
+| `make spectra`, `make montecarlo`, `make ripple`, `make psr` | the records above |
+| `make datasheet` | doc/plots.py, the datasheet's curves from records/ and a sign-off run's values.csv (`VALUES=`) |
 
 ## Simulation cost
 
@@ -425,14 +432,17 @@ pole, so the rejection ratios are not affected to first order. The sign-off tole
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, gm_array, gm_network, switch_bank, hr_core, phase_gen, tia, and the top level carmix |
-| benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit, channel_replay.inc the channel less its phase generator, driven by recorded LO lines, and noise_parts.inc the noise deck's parts; blocks.toml lists the schematics, the block benches and their rows for both configurations |
+| benches/ | ngspice decks: channel, function, bandwidth, supply, stability, startup, noise, model_gain, and the block decks gm_unit, core, phase_gen and tia; channel_rig.inc, channel_sources.inc and ring_state.inc hold the channel's bench circuit, channel_replay.inc the channel less its phase generator, driven by recorded LO lines, and noise_parts.inc the noise deck's parts; blocks.toml lists the schematics, the block benches and their rows for both configurations |
+| model/ | carmix_channel.sv, the real-number model, and carmix_channel_tb.sv, its stimulus and output writer |
 | carmix/reader.py | reads the channel, function, bandwidth, noise and phase generator decks' wrdata files and prints their figures |
+| carmix/model.py | the model and model_blocks benches: block decks, parameters, model runs and the transistors' gain |
+| carmix/records.py | the model records (spectra, gain curve, mismatch draws, ripple) and the collected mismatch and supply curves |
 | carmix/ripple.py | reads the supply ripple record's wrdata files, or the model's, and prints their figures |
 | layout/ | hr_core.tcl, the Magic script that draws the core; extract.tcl, the core's own extraction; plot.py, the layout plot |
 | tools/ | merge_fingers.py merges the extracted fingers into the schematic's devices (`make extract`); cost.py sums each ngspice run log's `Total elapsed time` in sign-off run folders, per bench (`make cost`); ripple_record.py writes records/ripple_transistors.csv from a `make ripple` run |
-| tests/ | the readers', the finger merge's and the replay circuit's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit and layout faults |
-| signoff/ | carmix.toml (the channel), core.toml (the drawn core), the locked limits copied from the specification, and the pending list |
+| tests/ | the readers', the model's, the records', the finger merge's and the replay circuit's tests; tests/cases/ holds the inputs that the project writes itself, tests/faults/ the planted circuit and layout faults |
+| signoff/ | carmix.toml (the channel and the model), core.toml (the drawn core), the locked limits copied from the specification, and the pending list |
 | crossings/ | crossings.toml, the crossing corners, run by `make crossings` and not by CI |
-| records/ | records.toml and ripple.sp, the supply ripple record run by `make ripple` and not by CI, and its figures, ripple_transistors.csv |
-| doc/ | design review, design failures, the crossing results and the layout plot |
-| Makefile | test, bench, channel, check, crossings, mismatch, ripple, cost, layout, extract and plot targets |
+| records/ | records.toml and ripple.sp, the transistor ripple record, and the records' CSV files, each naming the command and commit that made it |
+| doc/ | the datasheet and its curves (plots.py makes them), design review, design failures, the crossing results and the layout plot |
+| Makefile | test, bench, channel, check, model, crossings, mismatch, spectra, montecarlo, ripple, psr, datasheet, cost, layout, extract and plot targets |
