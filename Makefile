@@ -24,9 +24,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# Four runs side by side: eight at once on this 8-core machine slow every run by a third, which inflates the
+# sum of elapsed times that the 2-core budget is held to.
+CHECK_JOBS ?= 4
+
 check: test pending extract model
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run $(CONFIG) -j $(CHECK_JOBS)
+	$(SIGNOFF) run signoff/core.toml -j $(CHECK_JOBS)
 
 # crossing corners, outside CI
 crossings: extract
