@@ -120,7 +120,7 @@ every characterisation run (51 % duty and +10 mV, or 49 % and -10 mV), through 5
 Electrical characteristics
 --------------------------
 
-Every transistor figure comes from the clean-clone CI run of commit RUN (``bash .ci/run``), in which the core
+Every transistor figure comes from the clean-clone CI run of commit d51905d (``bash .ci/run``), in which the core
 (transconductor array and switch bank) is the merged extraction of the drawn core and the bias, coupling
 network, phase generator and TIAs are schematics with estimated wire loads. Minimum and maximum are taken over
 the three corners, and mismatch figures over fixed-seed samples at tt. Gains are the worse of the I and Q paths,
@@ -250,9 +250,9 @@ and rejections the worse path and the worse clock sign.
      - extracted core, channel bench
    * - Double-sideband noise figure
      - estimate from .noise
-     - NOISE_MIN
-     - NOISE_TT
-     - NOISE_MAX
+     - 11.09
+     - 11.09
+     - 11.42
      - dB
      - extracted core, noise bench (estimate)
    * - LO phase error, any line against k x 45 degrees
@@ -271,9 +271,9 @@ and rejections the worse path and the worse clock sign.
      - schematic, startup bench
    * - Model against transistors, wide-range gain
      - each corner
-     - MODEL_MIN
-     -
-     - MODEL_MAX
+     - 0.37
+     - 0.37
+     - 0.54
      - dB
      - model and extracted core, model bench
 
@@ -336,9 +336,37 @@ runs the model and compares its wide-range gain with one whole-channel transient
      - Model HR5
      - Transistor HR5
    * - tt
-     - MODEL_TABLE
+     - 25.75
+     - 25.38
+     - 0.37
+     - 37.79
+     - 57.53
+     - 41.95
+     - 62.25
+     - 52.50
+   * - slow_cold
+     - 25.54
+     - 25.00
+     - 0.54
+     - 37.56
+     - 57.71
+     - 42.01
+     - 62.16
+     - 50.37
+   * - fast_hot
+     - 25.77
+     - 25.38
+     - 0.39
+     - 37.83
+     - 57.17
+     - 41.95
+     - 60.93
+     - 53.41
 
-The model's rejection is 15 dB (HR3) and 8 to 10 dB (HR5) above the transistors'. The missing effect is the
+All figures are in dB, from the CI run of d51905d (the model's rejections from the model_blocks bench, the
+transistors' from the channel bench, extracted core).
+
+The model's rejection is 15 to 16 dB (HR3) and 7.5 to 12 dB (HR5) above the transistors'. The missing effect is the
 quads' commutation of the charge on the cell outputs and quad inputs. Their wiring capacitance does not scale
 with a cell's weight, so the share of each cell's current that an LO edge diverts differs between the 5-unit and
 7-unit cells, and the staircase no longer cancels exactly. The model switches an ideal current, and its cell
@@ -350,7 +378,19 @@ row holds the wiring that sets this residue.
 Noise
 -----
 
-NOISE_TEXT
+The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The noise deck
+simulates the parts that the running LO joins, and the estimate joins them per path by the staircase mixer's
+noise equation
+
+``F = sum over odd n of |W_n|^2/(n^2 |W_1|^2) + (pi^2/8)(U/|W_1|)^2 (F_park - 1) + N_tia/(2 G^2 H^2 4kT 50)``
+
+with W_n the sum of the cell weights times exp(-j n theta_k), U the 17 units of a path, F_park the noise factor
+of the transconductor array alone into virtual grounds at the LO, N_tia the TIA's input noise at 1 MHz on the
+source resistance of the running quads (about 1.2 kOhm at tt), G the settled conversion gain and H the pin
+division of the source. In the CI run of d51905d it reads 11.09 dB at tt, 11.42 dB at slow_cold and 11.22 dB at
+fast_hot, against the 8 dB stretch figure. The transconductor array dominates, with 55 to 60 % of the excess
+noise (its own parked figure is 6.9 dB, raised by the factor 1.80 of the staircase's combining), and the TIA
+gives 39 to 45 %. The RF stage alone reads 9.1 dB, so the stretch figure needs a design change in the array.
 
 Records
 -------
@@ -369,7 +409,8 @@ command and commit that made it.
      - rejection 57.9, 62.7, 17.7, 8.7 and 18.8 dB (model, tt)
    * - Supply ripple, 50 mV square at 1 MHz with 1 ns edges
      - ``make ripple``
-     - RIPPLE_TEXT
+     - rejection at 1 MHz 87.4 to 102.6 dB on the transistors, 79.6 to 95.1 dB on the model, nominal devices,
+       tt (records/ripple_transistors.csv, ripple_model.csv)
    * - Mismatch draws
      - ``make montecarlo``
      - HR3 mean 47.39 dB, sigma 3.51 dB, worst 38.63 dB; HR5 mean 48.57 dB, sigma 3.81 dB, worst 39.53 dB

@@ -363,3 +363,25 @@ TIA noise with the parked quads' source impedance
    switched capacitance most of the rest. Against 2.4 kOhm of feedback that raises the gain of the TIA's
    input noise from about 1.1 to about 5, and the TIA on that resistance gives 49.2 nV/sqrt(Hz). The noise deck
    reads the TIA on the translated resistance, which it computes at each corner.
+
+Sum of CI runs over 150 minutes
+   The clean-clone CI run of commit 477fd58, eight runs side by side and nothing else on the machine, added up
+   to 181.5 minutes, against 112.6 minutes for the same decks in the run of d43bdc6 plus about 15 minutes for
+   the model benches. Eight phase generator runs at once took 27 to 31 s each against 23 s with two at once,
+   so every run was slowed by a third. CI now runs four simulations side by side (``CHECK_JOBS``), and the model
+   bench runs the phase generator at the one clock sign that it compares.
+
+Model
+-----
+
+Mismatch draws twice as skewed as the phase generator
+   The first 1,000 model draws took each line's rise and duty as independent normals at their sigma over 30
+   phase generator samples (about 5.5 ps and 0.4 %). A converter's offset moves a line's rise and its duty
+   together and leaves its centre nearly in place, so independent draws put about 5 ps of random skew on each
+   quad against the 2.4 ps that the samples hold, and read HR3 at 40.3 dB mean and 32.0 dB worst. The draws now
+   take the samples' covariance for each block, and read 47.4 dB mean and 38.6 dB worst (records/montecarlo*.csv).
+
+Replay broken by the model bench's title
+   The model bench writes its block decks with the deck's title as their first line, as signoff does. The
+   replaying deck includes the head of its own run.sp in a second circuit, where a title line is read as a
+   device, and an apostrophe in it stopped ngspice. The title now goes in as a comment.

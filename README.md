@@ -24,17 +24,18 @@ curves.
 
 ## Results
 
-Every figure below was made by one run of `bash .ci/run` on a fresh clone of commit d43bdc6 with nothing else
+Every figure below was made by one run of `bash .ci/run` on a fresh clone of commit d51905d with nothing else
 running on the machine. It ran `signoff run signoff/carmix.toml` at the three corners of the locked limits,
-with five fixed-seed mismatch samples where a row asks for them, and `signoff run signoff/core.toml`, and both
-ended `SIGNOFF OPEN`. The noise row alone comes from later `signoff sim` runs of the split estimate
-(below). In every channel deck the core (the transconductor array and the switch bank) is the
-drawn core's merged extraction, and the other blocks (bias, gm_network, phase generator, TIAs) are schematics
-with estimated wire loads. signoff labels such a row "met on the schematic" because not every block is
-extracted. Nothing here comes from the model, which is not built yet. The worst value over the corners and
-samples is given. Every rejection figure is the worse of the I and Q paths and of the clock port's two signs
-(51 % duty and +10 mV, 49 % and -10 mV). The channel's tone runs replay the LO lines of a whole-channel run at
-the same corner, sample and sign (below).
+with five fixed-seed mismatch samples where a row asks for them, and `signoff run signoff/core.toml`. The
+channel's configuration ended `SIGNOFF PASS` and the core's `SIGNOFF OPEN`, with its two open rows in
+`signoff/pending`. In every channel deck the core (the transconductor array and the switch bank) is the drawn
+core's merged extraction, and the other blocks (bias, gm_network, phase generator, TIAs) are schematics with
+estimated wire loads. signoff labels such a row "met on the schematic" because not every block is extracted.
+The model's rows come from the model, with the parameters of block runs on the same netlists. The worst value
+over the corners and samples is given. Every rejection figure is the worse of the I and Q paths and of the
+clock port's two signs (51 % duty and +10 mV, 49 % and -10 mV). The channel's tone runs replay the LO lines of a
+whole-channel run at the same corner, sample and sign (below). The circuits are those of commit d43bdc6, whose
+CI run read the same figures on every row but the noise estimate, which was split since.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -51,9 +52,9 @@ the same corner, sample and sign (below).
 | phase_margin_cm, both ranges | at least 55 deg | 77.39 deg | tt, wide | met, extracted core |
 | bias_startup, 1 us and 100 us ramps | at least 1 uA | 14.72 uA | slow_cold, 1 us | met, extracted core |
 | power | at most 20 mW | 16.62 mW | tt | met, extracted core |
-| model_agreement | at most 1 dB | none | | pending: the model is not built |
+| model_agreement, model against transistors, wide-range gain | at most 1 dB | 0.54 dB | slow_cold (0.37 dB at tt, 0.39 dB at fast_hot) | met, model and extracted core |
 | hr3_typical_stretch | at least 40 dB | 41.95 dB | tt | met (stretch), extracted core |
-| noise_figure_stretch, estimate from .noise | at most 8 dB | 11.42 dB | slow_cold (11.09 dB at tt), `signoff sim` of the split estimate (below) | missed (stretch), extracted core |
+| noise_figure_stretch, estimate from .noise | at most 8 dB | 11.42 dB | slow_cold (11.09 dB at tt) | missed (stretch), extracted core |
 
 By clock sign, at 51 % and +10 mV against 49 % and -10 mV: HR3 41.95 and 42.72 dB, HR5 54.05 and 52.50 dB at
 tt; HR3 43.40 and 42.01 dB, HR5 50.37 and 50.43 dB at slow_cold; HR3 41.95 and 42.00 dB, HR5 53.67 and 53.41 dB
@@ -82,7 +83,7 @@ in `signoff/pending`.
 
 The 30-sample core rows read as follows on the schematic core (`signoff sim` of the core bench at tt on a
 configuration without the extraction, commit 1b3c677, whose circuits are those of d43bdc6) and on the merged
-extraction of the drawn core (the CI run of d43bdc6):
+extraction of the drawn core (the CI run of d51905d):
 
 | Figure | Schematic mean | Schematic sigma | Extracted mean | Extracted sigma | Extracted worst of 30 |
 |---|---|---|---|---|---|
@@ -92,8 +93,8 @@ extraction of the drawn core (the CI run of d43bdc6):
 The nominal ratio error is 1.0 % on both, because 7/5 is 1.0 % under the square root of two. The extraction
 keeps the schematic's sigma, so the merge draws each device's mismatch from its whole area.
 
-The project's own rows hold the block benches, the park checks and the start-up cases (same CI run, commit
-d43bdc6; every block bench that holds the core simulates its extraction).
+The project's own rows hold the block benches, the model's rejection, the park checks and the start-up cases
+(same CI run, commit d51905d; every block bench that holds the core simulates its extraction).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -113,11 +114,13 @@ d43bdc6; every block bench that holds the core simulates its extraction).
 | lo_swing | at least 1.36 V | 1.70 V | slow_cold |
 | phase_gen_current | at most 3.5 mA | 3.491 mA | tt |
 | replay_error | at most -55 dB | -73.5 dB | tt |
+| model_hr3, the model from the block runs | at least 30 dB | 57.17 dB | fast_hot |
+| model_hr5, the model from the block runs | at least 30 dB | 60.93 dB | fast_hot |
 | tia_rail_recovery | 0.55 to 0.65 V | 0.584 to 0.617 V | fast_hot, slow_cold |
 | tia_current | at most 1.4 mA | 1.21 mA | tt |
 | park_channel, park_supply, park_stability, park_noise and the channel's mismatch park | at least 1 | 1 | every run |
 
-The core's own configuration (signoff/core.toml, same CI run) holds the drawn core on its resistance and
+The core's own configuration (signoff/core.toml, same CI run of d51905d) holds the drawn core on its resistance and
 capacitance extraction:
 
 | Row | Limit | Worst figure | Where | Status |
@@ -222,7 +225,33 @@ exits non-zero when any simulation fails. The function bench's replay_error row 
 every corner. The bench `model_blocks` runs the block decks and the model alone (no supply deck, no
 transistor transient) and holds the project's rows model_hr3 and model_hr5 at the specification's 30 dB.
 
-MODEL_RESULTS
+In the CI run of d51905d the model bench read, against the transistors' whole-channel gain at 51 % and +10 mV
+(benches/model_gain.sp) and the channel deck's rejection:
+
+| Corner | Model, wide | Transistors, wide | gain_error_db | Model, narrow | Model HR3 | Channel HR3 | Model HR5 | Channel HR5 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.75 dB | 25.38 dB | 0.37 dB | 37.79 dB | 57.53 dB | 41.95 dB | 62.25 dB | 52.50 dB |
+| slow_cold | 25.54 dB | 25.00 dB | 0.54 dB | 37.56 dB | 57.71 dB | 42.01 dB | 62.16 dB | 50.37 dB |
+| fast_hot | 25.77 dB | 25.38 dB | 0.39 dB | 37.83 dB | 57.17 dB | 41.95 dB | 60.93 dB | 53.41 dB |
+
+The model's rejections are those of the model_blocks bench, the worse clock sign. Its gain reads 0.37 to 0.54 dB
+above the transistors'. The model takes its transconductance from benches with the switches parked, so it
+leaves out what the switching quads lose, the likely remainder. Its rejection reads
+15 to 16 dB (HR3) and 7.5 to 12 dB (HR5) above the channel's. The missing effect is the quads' commutation of the
+charge on each cell's output and quad input. That wiring capacitance does not scale with a cell's weight, so an
+LO edge diverts a different share of a 5-unit cell's current than of a 7-unit cell's, and the staircase no longer
+cancels exactly. The model commutates an ideal current, with weights measured with the switches parked. The LO
+is not the cause: a replay of the slow_cold channel at commit f4e84dc, run by hand outside CI, in which every line
+carried the recorded lo0 waveform at exact 45 degree steps, read 42.47 and 42.71 dB of HR3 for I and Q against
+42.15 and 42.77 dB with the recorded lines, and the model fed with the channel's own recorded edges reads 57.7 dB
+at tt, as with the block bench's. The core configuration's output_load_per_unit row, still open, holds the
+wiring that sets this residue. The model's wide corner, from the TIA bench (4.85 MHz at tt), also lies above
+the channel's (3.84 MHz, bandwidth deck), because the TIA bench stands in for the running quads with a fixed
+6.8 pF behind 100 Ohm.
+
+The model bench costs one whole-channel transient of 205 ns, two replayed ones of 200 ns and the block decks at
+each corner: 142 s at tt, 146 s at slow_cold and 145 s at fast_hot of ngspice elapsed time in the CI run of
+d51905d, and the model_blocks bench 104 s a corner. The model's own runs take under a second a corner and are not counted.
 
 The planted fault tests/faults/lo5_converter_copied.patch gives lo5's converter the latch outputs in lo1's
 order, a copied line, so lo5 runs in phase with lo1. It moves the model's HR3 from about 57.5 dB to 15.3 to
@@ -353,7 +382,7 @@ the whole channel with no tone, recording the LO lines, then with the LO tone at
 alone. The row replay_error holds the difference of the two circuits' settled outputs under the 3LO tone, taken
 over the whole channel's LO response to a tone of that amplitude, at -55 dB or lower at every corner, so that the
 replay can move a 35 dB rejection by at most 0.9 dB. The outputs are compared without subtracting a no-tone run,
-so the figure also carries the two circuits' offset difference. In the CI run of d43bdc6, on the extracted
+so the figure also carries the two circuits' offset difference. In the CI run of d51905d, on the extracted
 core, it read a replay error of -73.5 dB at tt, -89.2 dB at slow_cold and -86.6 dB at fast_hot, with 25.38,
 25.00 and 25.38 dB of wide-range gain.
 
@@ -396,36 +425,47 @@ These targets run outside CI and write their results into records/ or doc/:
 
 ## Simulation cost
 
-Measured on the clean-clone `bash .ci/run` of commit d43bdc6 with nothing else running on the 8-core machine,
-signoff running eight ngspice runs side by side, from each run log's `Total elapsed time` (`make cost`, that
-is tools/cost.py on build/signoff/carmix and build/signoff/core). Every channel deck simulates the merged
-extraction of the drawn core.
+Measured on the clean-clone `bash .ci/run` of commit d51905d with nothing else running on the 8-core machine,
+signoff running four ngspice runs side by side (`CHECK_JOBS`), from each run log's `Total elapsed time`
+(`make cost`, that is tools/cost.py on build/signoff/carmix and build/signoff/core). Every channel deck
+simulates the merged extraction of the drawn core. The model benches' own runs of the model (under a second a
+corner) and the tests are not in the sum.
 
 | Bench | Runs | Sum of elapsed times | Longest run |
 |---|---|---|---|
-| channel, two whole-channel runs, fourteen replayed runs and two parked .ac | 8 (3 corners, 5 samples) | 2870 s | 381 s |
-| bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1095 s | 370 s |
-| function, four whole-channel runs and one replayed run | 3 | 771 s | 262 s |
-| phase_gen, 90 ns at one clock sign a run | 42 (3 corners at both signs, 30 samples, 6 fault runs) | 926 s | 24 s |
-| noise, one whole-channel run, replayed tone runs and a parked .noise (the deck before the split estimate) | 3 | 283 s | 98 s |
-| startup, 1 us and 100 us ramps | 6 | 543 s | 145 s |
-| supply, stability, core, gm_unit, tia | 75 | 124 s | 9 s |
-| core configuration, core bench on the resistance extraction | 6 (3 corners, 3 fault runs) | 143 s | 26 s |
-| all | 146 | 6754 s, 112.6 minutes | |
+| channel, two whole-channel runs, fourteen replayed runs and two parked .ac | 8 (3 corners, 5 samples) | 3738 s | 523 s |
+| bandwidth, one whole-channel run of 725 ns and five replayed runs | 3 | 1496 s | 527 s |
+| function, four whole-channel runs and one replayed run | 3 | 1094 s | 374 s |
+| phase_gen, 90 ns at one clock sign a run | 42 (3 corners at both signs, 30 samples, 6 fault runs) | 1179 s | 41 s |
+| model, block decks, one whole-channel run and two replayed runs | 21 (3 corners) | 432 s | 112 s |
+| model_blocks, block decks at both clock signs | 30 (3 corners, 3 fault corners) | 313 s | 27 s |
+| noise, one whole-channel run, replayed tone runs and the parts' .noise | 3 | 321 s | 109 s |
+| startup, 1 us and 100 us ramps | 6 | 629 s | 171 s |
+| supply, stability, core, gm_unit, tia | 75 | 169 s | 14 s |
+| core configuration, core bench on the resistance extraction | 6 (3 corners, 3 fault runs) | 275 s | 70 s |
+| all | 197 | 9645 s, 160.7 minutes | |
 
-The sum is under the 150 minutes that keep a 2-core machine within CI's 120 minutes. A channel point costs
-about 360 s (381 s at most), the function bench 262 s a corner and the core configuration 143 s in all. The
-channel configuration's spec group took 823 s of wall time, the core configuration's 31 s, and the whole
-`.ci/run` 16.6 minutes. Earlier clean-clone runs of the same decks on the schematic core varied by about 15 %
-from run to run. The channel and bandwidth decks replay the phase
-generator's recorded LO lines into the rest of the channel for every run but one a clock sign, which cut a
-channel point from 943 to 976 s to 323 to 337 s and a bandwidth corner from about 560 s to about 340 s
-(doc/failures.rst, "Channel deck over the simulation budget"). A whole-channel 200 ns transient costs about 55 s
-alone, because the phase generator holds the mean timestep near 8.4 ps (23,908 timepoints) under the 10 ps cap;
-the cap stays, because a 25 ps cap moved the harmonic responses by several dB. The transients keep 200 ns, and
-even so at slow_cold (3.22 MHz, a 49 ns time constant) the averaging window starts 3.3 time constants after the
-tone, so the wide gain there may read up to about 0.3 dB low. Every harmonic settles through the same baseband
-pole, so the rejection ratios are not affected to first order. The sign-off tolerance is ngspice's default.
+The sum is over the 150 minutes that keep a 2-core machine within CI's 120 minutes, and the item stands in
+`signoff/pending`. The same decks read 112.6 minutes in the clean-clone run of d43bdc6, and the model benches
+add about 12 minutes, so about 125 minutes were expected. On the day of this run the machine was slower: the
+channel deck's tt run took 24.8 s of analysis and 494 s in all against 16.6 s and 353 s in the run of d43bdc6,
+on the same deck and netlist. Eight phase generator runs side by side took 27 to 31 s each against 23 s with two.
+The clean-clone run of commit 477fd58, with eight runs side by side, read 181.5 minutes, so CI now runs four. At
+half the sum a 2-core machine would still finish in about 80 minutes. The spec group of the channel configuration
+took 2300 s of wall time, the core configuration's 77 s, and the whole `.ci/run` 45.2 minutes. Further savings
+would come from the noise deck, whose settled gain the parts' own ideal gain matched within 0.4 dB at every
+corner (cg_settled_db against cg_ideal_db in its output), and from the model bench's block decks, which
+model_blocks repeats.
+
+The channel and bandwidth decks replay the phase generator's recorded LO lines into the rest of the channel for
+every run but one a clock sign, which cut a channel point from 943 to 976 s to 323 to 337 s and a bandwidth
+corner from about 560 s to about 340 s (doc/failures.rst, "Channel deck over the simulation budget"). A
+whole-channel 200 ns transient costs about 55 s alone on an idle machine, because the phase generator holds the
+mean timestep near 8.4 ps (23,908 timepoints) under the 10 ps cap; the cap stays, because a 25 ps cap moved the
+harmonic responses by several dB. The transients keep 200 ns, and even so at slow_cold (3.22 MHz, a 49 ns time
+constant) the averaging window starts 3.3 time constants after the tone, so the wide gain there may read up to
+about 0.3 dB low. Every harmonic settles through the same baseband pole, so the rejection ratios are not affected
+to first order. The sign-off tolerance is ngspice's default.
 
 ## Layout of the repository
 
