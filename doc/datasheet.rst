@@ -319,7 +319,7 @@ transimpedance with the range's two poles, and vdd reaches the outputs through t
 
 Its parameters come from block runs at the corner of the run: the core bench (cell weights), the gm_unit bench
 (unit transconductance and input division), the TIA bench (transimpedance and poles of each range), the supply
-bench (coupling, both ranges) and the phase generator bench (each line's rise and duty at both clock signs).
+bench (coupling, both ranges) and the phase generator bench (each line's rise and duty, at both clock signs for the rejection).
 The model bench (``carmix.model``) runs those decks through the bench's own netlist, writes the parameters,
 runs the model and compares its wide-range gain with one whole-channel transient and two replayed LO tones.
 

@@ -212,18 +212,19 @@ The parameters come from block runs at the corner of the run:
 | unit transconductance, input division | gm_unit | gm_unit_ms and in_div, bias and coupling network included |
 | zt, a1 and a2 of each range | tia | least-squares fit of the .ac transimpedance up to three times its corner |
 | supply coupling c0 and c1, each range and path | supply | real part and slope of the lowest .ac point, LO parked |
-| each line's rise and duty, both clock signs | phase_gen | edge times read after 64 ns, loaded by the core's gates |
+| each line's rise and duty at the bench's clock signs | phase_gen | edge times read after 64 ns, loaded by the core's gates |
 
 The bench `model` (carmix/model.py) is a signoff command whose `cell` lists every block. At its corner it
-runs those decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` as signoff runs a deck, writes the
-parameters of each clock sign to its run folder, runs the model (LO, 3LO and 5LO tones at 0 and 90 degrees in
+runs those decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` as signoff runs a deck, the phase generator
+at 51 % and +10 mV alone, writes the parameters to its run folder, runs the model (LO, 3LO and 5LO tones at 0 and 90 degrees in
 the wide range, the LO tone in the narrow range) and reads the settled outputs as the channel reader does. It
 then runs benches/model_gain.sp: one whole-channel transient with no tone at 51 % and +10 mV, whose LO lines are
 recorded, and the LO tone at 0 and 90 degrees replayed from that record, as the channel deck does. It prints
-gain_error_db, the model's wide-range gain less the transistors', with the model's gains and rejections, and
+gain_error_db, the model's wide-range gain less the transistors' (its magnitude), with the model's gains and
+rejections at that sign, and
 exits non-zero when any simulation fails. The function bench's replay_error row bounds the replay's error at
-every corner. The bench `model_blocks` runs the block decks and the model alone (no supply deck, no
-transistor transient) and holds the project's rows model_hr3 and model_hr5 at the specification's 30 dB.
+every corner. The bench `model_blocks` runs the block decks at both clock signs and the model alone (no
+supply deck, no transistor transient) and holds the project's rows model_hr3 and model_hr5 at the specification's 30 dB.
 
 In the CI run of d51905d the model bench read, against the transistors' whole-channel gain at 51 % and +10 mV
 (benches/model_gain.sp) and the channel deck's rejection:
