@@ -80,6 +80,11 @@ def simulate(folder):
         raise BenchError(f"{folder}/run.log: ngspice exit status {status}; {' | '.join(errors[:3])}")
     if "Total elapsed time" not in text:
         raise BenchError(f"{folder}/run.log: the run did not finish")
+    return figures_in(text)
+
+
+def figures_in(text):
+    """The "name = value" figures that a run log prints."""
     figures = {}
     for line in text.splitlines():
         found = FIGURE.match(line)
@@ -225,15 +230,14 @@ def model_figures(folder, parameters_path, harmonics=(1, 3, 5), ranges=(0,)):
     """Gain of each range, and rejection in the wide range, each the worse path."""
     figures = {}
     for narrow in ranges:
+        # rejection in the wide range only
+        tones = harmonics if narrow == 0 else (1,)
         found = {f"h{harmonic}_{phase}": model_settled(folder, parameters_path, harmonic, phase, narrow)
-                 for harmonic in (harmonics if narrow == 0 else (1,)) for phase in (0, 90)}
+                 for harmonic in tones for phase in (0, 90)}
         reader.check_sense(found)
-        gains = {harmonic: reader.path_gains(found, f"h{harmonic}") for harmonic in
-                 (harmonics if narrow == 0 else (1,))}
+        gains = {harmonic: reader.path_gains(found, f"h{harmonic}") for harmonic in tones}
         figures[f"gain_{RANGES[narrow]}_db"] = reader.db(reader.worst(gains[1]))
-        for harmonic in harmonics if narrow == 0 else ():
-            if harmonic == 1:
-                continue
+        for harmonic in (tone for tone in tones if tone != 1):
             figures[f"hr{harmonic}_db"] = reader.worst(
                 reader.db(main / other) for main, other in zip(gains[1], gains[harmonic]))
     return figures
@@ -285,8 +289,7 @@ def main(argv=None):
     except (BenchError, ReadError) as error:
         print(f"carmix.model: {error}", file=sys.stderr)
         return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    reader.print_figures(printed)
     return 0
 
 

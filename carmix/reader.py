@@ -542,6 +542,12 @@ def phase_gen(folder, sign):
     return figures
 
 
+def print_figures(figures):
+    """Figures as signoff reads them, one "name = value" line each."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m carmix.reader")
     parser.add_argument("bench", choices=("channel", "function", "bandwidth", "noise", "phase_gen"))
@@ -566,8 +572,7 @@ def main(argv=None):
     except ReadError as error:
         print(f"carmix.reader: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

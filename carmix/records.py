@@ -131,12 +131,7 @@ def block_spread(root):
     """Sigma of each cell's weight and of each line's rise and duty over the sampled block runs."""
     weights = []
     for folder in sample_folders(root, "core", "tt_sample_*"):
-        text = (folder / "run.log").read_text(errors="replace")
-        figures = {}
-        for line in text.splitlines():
-            found = model.FIGURE.match(line)
-            if found:
-                figures[found.group(1)] = float(found.group(2))
+        figures = model.figures_in((folder / "run.log").read_text(errors="replace"))
         unit = model.need(figures, "gm_unit_ms", folder)
         weights.append([model.need(figures, f"gm_{cell}_ms", folder) / unit for cell in model.CELLS])
     rises, duties = [], []
@@ -291,8 +286,7 @@ def main(argv=None):
         if arguments.record == "ripple":
             figures = ripple(work, parameters_path)
             write(out / "ripple_model.csv", made, ("figure", "value"), list(figures.items()))
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
+            reader.print_figures(figures)
         elif arguments.record == "spectra":
             rows, curve = spectra(work, parameters_path)
             write(out / "spectra.csv", made, ("tone", "input_hz", "baseband_hz", "output_dbv", "rejection_db"), rows)

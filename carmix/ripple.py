@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from carmix.reader import LO_HZ, ReadError, average, db, load, phasor, window, worst
+from carmix.reader import LO_HZ, ReadError, average, db, load, phasor, print_figures, window, worst
 
 RIPPLE_HZ = 1e6
 RIPPLE_V = 0.05
@@ -124,8 +124,7 @@ def main(argv=None):
     except ReadError as error:
         print(f"carmix.ripple: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

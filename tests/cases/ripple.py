@@ -5,17 +5,11 @@ import math
 import numpy
 
 from carmix.reader import LO_HZ
+from cases.synthetic import _write
 
 STEP = 0.1e-9
 EDGE = 1e-9
 SETTLE = 50e-9
-
-
-def write(path, columns):
-    names = list(columns)
-    table = numpy.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def square(time, amplitude, frequency=1e6):
@@ -42,7 +36,7 @@ def run(path, gain_i=0.01, gain_q=0.02, sine=None, ripple=0.05, supply=1.8, stop
         wave = gain * ripple_wave if sine is None else sine * numpy.sin(2 * math.pi * 1e6 * time + 0.4)
         outputs.append(level + wave + start + residue)
     values = (time, supply + ripple_wave, outputs[0], outputs[1])
-    write(path, dict(zip(order, values)))
+    _write(path, dict(zip(order, values)))
 
 
 def folder(path, narrow=None, **options):
