@@ -385,3 +385,13 @@ Replay broken by the model bench's title
    The model bench writes its block decks with the deck's title as their first line, as signoff does. The
    replaying deck includes the head of its own run.sp in a second circuit, where a title line is read as a
    device, and an apostrophe in it stopped ngspice. The title now goes in as a comment.
+
+Model build stopped in a fresh clone
+   The first clean-clone CI run after the model landed stopped at ``make model``: Verilator makes only the last
+   level of its ``-Mdir`` folder, and build/ did not exist yet. The Makefile now makes build/model first.
+
+First model fault too weak to fail a row
+   A copy of lo5's driver with its output stage sized like the second stage moved lo5's rise by 5.3 ps and its
+   duty by 1 %, and the model's HR3 only from 57.7 to 46.6 dB at tt (model_blocks bench), above the 30 dB row.
+   The planted fault is a converter wired like lo1's instead, which reads 15.3 to 15.4 dB at every corner.
+
