@@ -277,6 +277,10 @@ and rejections the worse path and the worse clock sign.
      - dB
      - model and extracted core, model bench
 
+Every figure holds once start-up has settled. The bias current row is read after each supply ramp, but the time
+from a supply ramp to a settled conversion gain is not characterised, and it is much longer than the start-up of
+the bias currents.
+
 The specification holds HR3 and HR5 at 30 dB or more at every corner and in the mismatch run, the narrow-range
 gain at 30 dB, the wide-range bandwidth at 2.5 MHz, supply rejection at 40 dB, both phase margins at 55 degrees
 and power at 20 mW. HR3 reaches the 40 dB stretch figure at tt. The double-sideband noise figure misses its 8 dB

@@ -120,6 +120,10 @@ The project's own rows hold the block benches, the model's rejection, the park c
 | tia_current | at most 1.4 mA | 1.21 mA | tt |
 | park_channel, park_supply, park_stability, park_noise and the channel's mismatch park | at least 1 | 1 | every run |
 
+Every figure holds once start-up has settled. The start-up rows read the bias currents and the TIA output common
+mode after a supply ramp; the time from a supply ramp to a settled conversion gain is not characterised, and it
+is much longer than the start-up of the bias currents.
+
 The core's own configuration (signoff/core.toml, same CI run of d51905d) holds the drawn core on its resistance and
 capacitance extraction:
 
@@ -360,13 +364,14 @@ and an amplifier trims the pull-down of each driver's first inverter until the a
 crossing corners spread the duty from 48.65 to 51.39 % (doc/failures.rst). The bench reads at most 1.5 ps (0.23
 degrees) of odd-against-even shift at the port's limits, and the row lo_odd_even_shift_sigma holds the
 corrector's own mismatch to 1 ps sigma over 30 samples. The corrector starts from preset levels in every
-transient deck and settles within the first 60 ns. Every deck that drives the clock does so at the port's
-limits: the channel deck at both signs (51 % and +10 mV, 49 % and -10 mV), reading the worse of the two, the
-phase generator deck at both signs in separate runs, the function deck at 51 % and +10 mV, and the bandwidth and
-noise decks at the sign that reads the lower bandwidth (the figures differ by 0.03 % and 0 dB between signs at
-tt). The phase generator's rows set the sign of each of its runs (clock_sign, 1 or -1). The 30 mismatch samples
-of lo_odd_even_shift_sigma run at 51 % and +10 mV only, and every other row of the bench is held at both signs
-at each of its corners.
+transient deck, and settles from them within the first 60 ns. Started from the operating point with the clock
+parked, as on a chip whose clock starts after power-up or after the clock was gated, it does not settle within
+60 ns. Every deck that drives the clock does so at the port's limits: the channel deck at both signs (51 % and
++10 mV, 49 % and -10 mV), reading the worse of the two, the phase generator deck at both signs in separate
+runs, the function deck at 51 % and +10 mV, and the bandwidth and noise decks at the sign that reads the lower
+bandwidth (the figures differ by 0.03 % and 0 dB between signs at tt). The phase generator's rows set the sign
+of each of its runs (clock_sign, 1 or -1). The 30 mismatch samples of lo_odd_even_shift_sigma run at 51 % and
++10 mV only, and every other row of the bench is held at both signs at each of its corners.
 
 The channel and bandwidth decks simulate the whole channel once for each clock sign, with no tone, and record
 its eight LO lines from t=0. Their no-tone and tone transients then run on a second circuit in which those
